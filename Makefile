@@ -13,7 +13,7 @@ COSIM_MODEL := build/rtl/ramtick_cosim.inc
 BENCH_VVP   := build/logic/ramtick_logic_tb.vvp
 BENCH_LOG   := build/logic/ramtick_logic_tb.log
 
-.PHONY: logic logic-test test ramp signoff
+.PHONY: logic logic-test test ramp signoff layout layout-plot
 
 # Build the logic for d_cosim
 logic: $(COSIM_VVP) $(COSIM_MODEL)
@@ -58,6 +58,18 @@ ramp: logic
 	@echo "ramp: input (V), code, over, valid"
 	@cat $(RAMP_RUN)/adc_ramp_codes.txt
 
+# Draw the VCDU pair from its script
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	@echo "layout: drawing build/layout/vcdu_pair.gds"
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/vcdu_pair.py
+
+# Redraw the layout picture in doc/ from the GDS
+layout-plot: layout
+	@echo "layout-plot: writing doc/vcdu_pair_layout.png"
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/plot.py
+
 # Run the whole sign-off
-signoff: logic
+signoff: logic layout
 	signoff run signoff/ramtick.toml

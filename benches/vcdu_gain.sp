@@ -42,6 +42,11 @@ Xloadn2 fn2 outn vdd 0 sg13g2_inv_1
 Xloadc1 fc1 clk_int vdd 0 sg13g2_inv_1
 Xloadc2 fc2 clk_int vdd 0 sg13g2_inv_1
 
+* Wire estimates to the TDC, as in the converter
+Coutp_wire outp 0 10f
+Coutn_wire outn 0 10f
+Cclk_int_wire clk_int 0 10f
+
 .control
 save v(clk) v(outp) v(outn) v(vinp) v(vinn)
 tran 2p 226n 0 5p

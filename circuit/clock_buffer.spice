@@ -17,8 +17,4 @@ XMp3 clkb_int n2 vdd vdd sg13_lv_pmos w=8u l=0.13u
 XMn4 clk_int clkb_int vss vss sg13_lv_nmos w=4u l=0.13u
 XMp4 clk_int clkb_int vdd vdd sg13_lv_pmos w=8u l=0.13u
 
-* wire estimates
-Cclk_wire clk_int vss 20f
-Cclkb_wire clkb_int vss 20f
-
 .ends clock_buffer

@@ -10,6 +10,12 @@
 * voltage-to-time stage
 Xpair vdd vss vinp vinn clk ibias outp outn clk_int vcdu_pair
 
+* Wire estimates from the drawn pair to the TDC
+* The wire inside vcdu_pair comes from its extraction.
+Coutp_wire outp vss 10f
+Coutn_wire outn vss 10f
+Cclk_int_wire clk_int vss 10f
+
 * ring oscillator TDC
 Xtdc vdd vss outp outn clk_int ring_rst_int
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15

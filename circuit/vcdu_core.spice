@@ -29,8 +29,6 @@ XMreset ramp clkb_int vss vss sg13_lv_nmos w=1u l=0.13u
 
 * Ramp capacitor
 XCramp ramp vss cap_cmim w=10.95u l=10.95u
-* wire estimate
-Cramp_wire ramp vss 4f
 
 * Current-steering amplifier
 * 6 um2 input pair in weak inversion, so that the loads add little offset
@@ -60,7 +58,5 @@ XM16 p clk_int vdd vdd sg13_lv_pmos w=1u l=0.13u
 * Output inverter, sized for two gate loads and the wire
 XM17 out p vss vss sg13_lv_nmos w=1u l=0.13u
 XM18 out p vdd vdd sg13_lv_pmos w=2u l=0.13u
-* wire estimate
-Cout_wire out vss 10f
 
 .ends vcdu_core
