@@ -59,3 +59,34 @@ Each entry is a failure met while the design was built, with its cause and the f
 **Whole-circuit runs slower than planned.** With a 20 ps maximum time step the 80 ns over-range run took 4.4 minutes at tt, and the 1310 ns ramp was heading for well over half an hour. The fixed maximum step was removed, so the step follows the truncation error and the sources' and logic's breakpoints. The ramp at tt then took 26.6 minutes on its own (102243 time points) and gave 54 codes with none missing, and the over-range run took 3.9 minutes. Most of the time goes into the running ring. In the whole sign-off run on 8 cores each corner's ramp took about 30 minutes.
 
 **Codes 0 and -1 are wide.** At tt, codes 0 and -1 each cover 6 of the 128 ramp conversions, where the other codes cover 2 or 3 (`adc_ramp`, tt). The shortest windows are lost in the TDC front end, as the scratch runs at ss_cold showed for gaps up to 120 ps. This is not fixed yet. It costs linearity near zero and will show in the model's ENOB once the model takes the front end's behaviour from the ring runs.
+
+## Layout
+
+`vcdu_pair` is drawn by `layout/vcdu_pair.py` (`make layout`), which places the kit's PCells one at a time and draws every wire, via and label from written coordinates. `make layout-plot` redraws `doc/vcdu_pair_layout.png` from the GDS. The block is 130 um by 35.4 um, 4648 um² by the sign-off's LVS figure, against about 4000 um² in the budget. The bias row of 26 rotated 4/8 um fingers spans the whole width at the bottom, with the two MIM capacitors above it. Core p and core n are one cell placed twice, the second as a mirror image, and the clock buffer sits between them on the axis.
+
+| Structure | Arrangement |
+|---|---|
+| References and input diode | one row `DPNNPNPNPPNPIINPNNPNPNPPND` (P, N the references, I the input diode, D dummies on vss); the references' centroids lie within 0.05 of a finger pitch of the diode's |
+| Wilson mirror pair | one PCell of 18 fingers of 8.75 um, `DAABBBBAAAABBBBAAD` with dummies on vdd |
+| Input pair | 8 fingers of 5 um in `ABBAABBA`, dummies on vdd at both ends, in its own n-well |
+| Amplifier | substrate-tie guard ring round the loads, the input pair's well and the tail source's well; the two wells are 1.8 um apart, so the input pair's body can move to its own net |
+| Ramp capacitor | bottom plate on vss over the bias row, top plate reached through a TopVia1 stack next to the switches |
+| Clocks | `clk_int` and `clkb_int` leave the buffer on the axis and run on metal3 to each core, so both branches are mirror images |
+
+**PCells placed at the origin and mirrored.** The first script placed each PCell with `pya.DTrans(x, y)`. With two numbers that constructor reads a rotation code and a mirror flag, so every device landed at the origin, mirrored, and the extracted inverter had its rails shorted. Each instance is now placed with `pya.DTrans(pya.DVector(x, y))`.
+
+**Via pads against 0.13 um gates (M1.b, M2.b).** 0.4 um via pads on the gate bars came within 0.13 um of the source and drain strips of minimum-length devices. Pads on gate bars are now 0.29 by 0.21 um in metal1 and 0.5 by 0.3 um in metal2, laid along the bar, and the strips' own vias use 0.21 um wide metal1.
+
+**Lone metal pads below the minimum area (M1.d).** A poly contact pad and a via landing placed beside its bar instead of on it were below 0.09 um². Every landing is now on its bar, and stack pads are sized for the minimum area of their level.
+
+**Implant gaps between separate PMOS (pSD.b).** The input pair and its dummies, and the Wilson row's three PCells, left pSD gaps of 0.18 to 0.28 um, against 0.31 um. One pSD rectangle now covers each group.
+
+**Well tie beside a long gate bar (M1.e).** The input pair well's tie was 0.2 um from the 4 um gate bar of the ramp-side fingers, against 0.22 um for a parallel run over 1 um. The tie was moved 0.1 um down.
+
+**Clock stages shorted on the axis (LVS).** The links between the clock inverters all ran on the axis, and a metal3 via pad of the `clkb_int` link touched the metal3 link of the second stage, which joined `n1`, `n2` and `clkb_int` into one net. The clock input landed on the first link's pad the same way. The second link now runs 0.7 um off the axis and the clock input beside it.
+
+**Tail and raised-gate tracks missing (LVS).** The first layout drew the vertical links from the cores down to the `vtail` and `vcasc` tracks but not the tracks, and LVS reported the tail sources' gates as floating. The two metal3 tracks now run under both cores.
+
+**Ramp node wire.** The extracted ramp node carries 9.0 fF of wire capacitance in each core (`signoff extract`, capacitance only), against the 4 fF estimate the schematic carried, so it adds 5 fF, within the 10 fF the time gain budget allows. Most of it is the metal2 run from the switches to the input pair's gate bar and the via stack to the top plate. The two cores' ramp nodes agree within 0.01 fF.
+
+Every estimated wire load inside the block came out of the schematic (`Cclk_wire`, `Cclkb_wire`, `Cramp_wire`, `Cout_wire`). The wires from the pair to the TDC stay as estimates of 10 fF each on `outp`, `outn` and `clk_int` in `circuit/ramtick.spice`, and the benches that load the pair alone with its next stage (`vcdu_gain`, `vcdu_offset`, `vcdu_window`, `ramp_current`) carry the same three capacitors.
