@@ -7,6 +7,8 @@ import pya
 # Device sizes: kind, finger width (um), length (um), fingers drawn
 # The Wilson pair, the references and the input pair are split into equal fingers for
 # interdigitation. LVS merges parallel fingers, so each total must equal the schematic's width.
+# Matched pairs (XM1 and XM3, XM7 and XM8, XM10 and XM11) share one PCell drawn from the first
+# device's entry, so the two entries of a pair must stay equal.
 SIZES = {
     # clock_buffer
     "XMn1": ("nmos", 0.5, 0.13, 2),
