@@ -90,3 +90,16 @@ Each entry is a failure met while the design was built, with its cause and the f
 **Ramp node wire.** The extracted ramp node carries 9.0 fF of wire capacitance in each core (`signoff extract`, capacitance only), against the 4 fF estimate the schematic carried, so it adds 5 fF, within the 10 fF the time gain budget allows. Most of it is the metal2 run from the switches to the input pair's gate bar and the via stack to the top plate. The two cores' ramp nodes agree within 0.01 fF.
 
 Every estimated wire load inside the block came out of the schematic (`Cclk_wire`, `Cclkb_wire`, `Cramp_wire`, `Cout_wire`). The wires from the pair to the TDC stay as estimates of 10 fF each on `outp`, `outn` and `clk_int` in `circuit/ramtick.spice`, and the benches that load the pair alone with its next stage (`vcdu_gain`, `vcdu_offset`, `vcdu_window`, `ramp_current`) carry the same three capacitors.
+
+**Figures on the extracted pair.** These come from `signoff sim signoff/ramtick.toml BENCH --corner CORNER --samples 0`, which simulates the netlist extracted from `build/layout/vcdu_pair.gds`, with the wire estimates to the TDC in the bench.
+
+| Bench | Corner | Time gain (ps/mV) | Linearity error (% of span) |
+|---|---|---|---|
+| `vcdu_gain` | tt | 4.149 | 0.638 |
+| `vcdu_gain` | ss_cold | 5.001 | 1.046 |
+| `vcdu_gain` | ss_hot | 5.337 | 0.926 |
+| `vcdu_gain` | ff_cold | 3.576 | 0.512 |
+| `vcdu_gain` | ff_hot | 3.970 | 0.664 |
+| `vcdu_gain` | ss_cold_cap_bcs | 4.320 | 1.187 |
+
+The time gain at ss_hot is 5.34 ps/mV against the project's 5.7 ps/mV row, so no ramp current trim is needed. It is lower than the 5.48 ps/mV that the schematic gave before the layout, although the ramp node gained 5 fF of wire. That comparison mixes two netlists and two sets of wire estimates, and a schematic run of the present benches was not made. `ramp_current` at ss_cold gives 55.56 uA with a 0.32 % change from 0 to 0.40 V on the extracted pair, and `signoff run signoff/vcdu_pair.toml` gives 0.05 to 0.32 % over its three corners.
