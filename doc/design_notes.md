@@ -104,4 +104,4 @@ Every estimated wire load inside the block came out of the schematic (`Cclk_wire
 
 The time gain at ss_hot is 5.34 ps/mV against the project's 5.7 ps/mV row, so no ramp current trim is needed. It is lower than the 5.48 ps/mV that the schematic gave before the layout, although the ramp node gained 5 fF of wire. That comparison mixes two netlists and two sets of wire estimates, and a schematic run of the present benches was not made. `ramp_current` at ss_cold gives 55.56 uA with a 0.32 % change from 0 to 0.40 V on the extracted pair, and `signoff run signoff/vcdu_pair.toml` gives 0.05 to 0.32 % over its three corners.
 
-With mismatch, on the extracted pair: `vcdu_offset` over 40 samples at ss_cold gives an offset sigma of 4.57 mV (samples from -11.7 to +10.7 mV), and `vcdu_window` over 40 samples at ss_cold keeps both edges inside the clock-high phase in all 40, the latest edge 3.27 to 3.38 ns after the clock.
+With mismatch, on the extracted pair: `vcdu_offset` over 40 samples at ss_cold gives an offset sigma of 4.57 mV (samples from -11.7 to +10.7 mV), and `vcdu_window` over 40 samples keeps both edges inside the clock-high phase in all 40 at ss_cold (latest edge 3.27 to 3.38 ns after the clock) and in all 40 at ss_hot (3.37 to 3.44 ns).
