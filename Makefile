@@ -13,7 +13,7 @@ COSIM_MODEL := build/rtl/ramtick_cosim.inc
 BENCH_VVP   := build/logic/ramtick_logic_tb.vvp
 BENCH_LOG   := build/logic/ramtick_logic_tb.log
 
-.PHONY: logic logic-test test ramp signoff layout layout-plot
+.PHONY: logic logic-test test ramp signoff layout layout-plot crossings
 
 # Build the logic for d_cosim
 logic: $(COSIM_VVP) $(COSIM_MODEL)
@@ -69,6 +69,12 @@ layout:
 layout-plot: layout
 	@echo "layout-plot: writing doc/vcdu_pair_layout.png"
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/plot.py
+
+# Run each block's shortest bench once at the crossing corners, outside CI
+# The table goes into doc/design_notes.md, failures too.
+crossings: logic layout
+	@echo "crossings: six benches at five corners, two at a time"
+	$(PYTHON) benches/crossings/run_crossings.py --jobs 2
 
 # Run the whole sign-off
 signoff: logic layout

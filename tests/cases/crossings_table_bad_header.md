@@ -1,0 +1,3 @@
+| Row | Limit | Status |
+|---|---|---|
+| differential time gain | 2.5 to 6 | met |
