@@ -34,6 +34,11 @@ Bdiff input_diff 0 V = v(inp_source) - v(inn_source)
 .control
 shell cp "$ROOT/build/rtl/ramtick_cosim.vvp" .
 save code_value over valid lowest input_diff vdd
+
+* Keep the default truncation tolerance
+* ngspice cuts trtol from 7 to 1 wherever XSPICE devices are present, which doubles the ramp's
+* time points. The bridges and the logic here are digital, so the default suffices.
+set xtrtol=7
 tran 0.5n 1310n
 
 * Read every conversion one period after it started
@@ -57,5 +62,8 @@ let lowest_seen = vecmin(lowest[40,2619])
 if lowest_seen < -0.5
   echo "x x x x" >> adc_ramp_codes.txt
 end
+
+* Print the simulation's cost
+rusage all
 .endc
 .end

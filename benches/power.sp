@@ -29,6 +29,9 @@ Xdut vdd vss vinp vinn clk ibias
 .control
 shell cp "$ROOT/build/rtl/ramtick_cosim.vvp" .
 save vdd#branch vdd lowest
+
+* Keep the default truncation tolerance, as in the ramp
+set xtrtol=7
 tran 0.5n 180n
 
 * Average over whole periods

@@ -58,4 +58,15 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 **Whole-circuit runs slower than planned.** With a 20 ps maximum time step the 80 ns over-range run took 4.4 minutes at tt, and the 1310 ns ramp was heading for well over half an hour. The fixed maximum step was removed, so the step follows the truncation error and the sources' and logic's breakpoints. The ramp at tt then took 26.6 minutes on its own (102243 time points) and gave 54 codes with none missing, and the over-range run took 3.9 minutes. Most of the time goes into the running ring. In the whole sign-off run on 8 cores each corner's ramp took about 30 minutes.
 
+**Ramp time points doubled by the logic hookup.** ngspice lowers its truncation tolerance `trtol` from 7 to 1 for the whole circuit as soon as an XSPICE device is present ("Reducing trtol to 1 for xspice 'A' devices" in the log), so the ramp took about twice the time points that the transistors alone need. Dropping the bridges of taps 8 to 15, raising `itl4` to 30 or 100 and `trtol` itself changed nothing in a 30-conversion cut of the ramp at ss_cold, while `reltol=1e-3` cut the time points by half but loosens every Newton step. The whole-circuit decks now set `xtrtol=7` before the transient, which restores the default tolerance for the analog part and keeps `reltol=1e-4`. The bridges and the logic are digital and carry no charge of their own, so they do not need the tighter tolerance. Both runs are `signoff sim signoff/ramtick.toml adc_ramp --samples 0` on the schematic, with `rusage all` at the end of the deck.
+
+| Corner | Setting | Accepted time points | Rejected time points | Iterations | Codes | Conversions one code away |
+|---|---|---|---|---|---|---|
+| tt | `trtol` 1, as before | 102243 | 42577 | 464180 | 54 | |
+| tt | `xtrtol=7` | 52587 (-48.6 %) | 23577 | 275628 (-40.6 %) | 54 | 21 of 128 (12 up, 9 down), none further |
+| ss_cold | `trtol` 1, as before | 98331 | 40764 | 444769 | 42 | |
+| ss_cold | `xtrtol=7` | 51753 (-47.4 %) | 24640 | 277414 (-37.6 %) | 42 | 12 of 128 (6 up, 6 down), none further |
+
+The wall time of the ramp fell from 886 to 553 s at tt and from 862 to 555 s at ss_cold on this machine, with other runs beside it.
+
 **Codes 0 and -1 are wide.** At tt, codes 0 and -1 each cover 6 of the 128 ramp conversions, where the other codes cover 2 or 3 (`adc_ramp`, tt). The shortest windows are lost in the TDC front end, as the scratch runs at ss_cold showed for gaps up to 120 ps. This is not fixed yet. It costs linearity near zero and will show in the model's ENOB once the model takes the front end's behaviour from the ring runs.
