@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+# The vcdu_gain cases are written by tests/cases/make_vcdu_gain_cases.py.
 CASES = ROOT / "tests" / "cases"
 GAIN_SCRIPT = ROOT / "benches" / "post" / "vcdu_gain.py"
 OFFSET_SCRIPT = ROOT / "benches" / "post" / "vcdu_offset.py"

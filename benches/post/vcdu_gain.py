@@ -7,6 +7,7 @@ import sys
 
 NOMINAL_GAIN_PS_PER_MV = 5.0
 FULL_SCALE_SPAN_MV = 400.0
+SETTLING_CONVERSIONS = 4
 COLUMNS = ["time", "v(clk)", "v(outp)", "v(outn)", "v(vinp)", "v(vinn)"]
 
 
@@ -59,16 +60,16 @@ def value_at(times, values, time):
     return values[-1]
 
 
-def conversions(waves):
-    """Return one record per conversion after the first, which only settles the bias."""
+def conversions(waves, settling=1):
+    """Return one record per conversion after the settling ones."""
     times = waves["time"]
     level = 0.5 * max(waves["v(clk)"])
     edges = rising_crossings(times, waves["v(clk)"], level)
-    if len(edges) < 2:
-        raise WaveformError("fewer than two clock edges")
+    if len(edges) < settling + 1:
+        raise WaveformError(f"fewer than {settling + 1} clock edges")
     period = edges[1] - edges[0]
     records = []
-    for edge in edges[1:]:
+    for edge in edges[settling:]:
         if edge + period > times[-1] + 1e-12:
             break
         stop = edge + period
@@ -88,7 +89,7 @@ def conversions(waves):
             "dt_ps": (outp[0] - outn[0]) * 1e12,
         })
     if not records:
-        raise WaveformError("no whole conversion after the first")
+        raise WaveformError("no whole conversion after the settling ones")
     return records
 
 
@@ -131,7 +132,8 @@ def main():
     try:
         folder = run_directory()
         print("reading vcdu_gain.dat", file=sys.stderr)
-        records = conversions(read_waveforms(os.path.join(folder, "vcdu_gain.dat")))
+        waves = read_waveforms(os.path.join(folder, "vcdu_gain.dat"))
+        records = conversions(waves, SETTLING_CONVERSIONS)
         xs = [record["input_mv"] for record in records]
         ys = [record["dt_ps"] for record in records]
         slope, intercept = fit_line(xs, ys)
