@@ -50,6 +50,7 @@ def test_swapped_outputs_give_negative_gain(tmp_path):
     figures = gain_figures(tmp_path, "vcdu_gain_swapped.dat")
     assert figures["gain_ps_per_mv"] == pytest.approx(-5.0, abs=0.005)
     assert figures["gain_deviation_pct"] == pytest.approx(-200.0, abs=0.1)
+    assert figures["core_slope_spread_pct"] == pytest.approx(0.0, abs=0.01)
 
 
 def test_bent_line(tmp_path):
@@ -70,6 +71,29 @@ def test_outlier_at_either_end(tmp_path, case, end_mv):
     figures = gain_figures(tmp_path, case)
     assert figures["gain_ps_per_mv"] == pytest.approx(slope, abs=0.001)
     assert figures["linearity_pct"] == pytest.approx(100.0 * residual / (slope * 400.0), abs=0.005)
+
+
+# Core slopes: each case sweeps both cores from 0.15 to 0.35 V in 10 mV steps.
+# A straight core has one slope everywhere.
+def test_straight_cores_have_no_spread(tmp_path):
+    figures = gain_figures(tmp_path, "vcdu_gain_line.dat")
+    assert figures["core_slope_spread_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+# A slope rising linearly from 4 to 8 ps/mV has a mean of 6 ps/mV. The 20 mV chords centred on
+# 0.16 and 0.34 V are 4.2 and 7.8 ps/mV, 30 % either side of the mean.
+@pytest.mark.parametrize("case", ["vcdu_gain_bend_p.dat", "vcdu_gain_bend_n.dat"])
+def test_bend_on_one_core(tmp_path, case):
+    figures = gain_figures(tmp_path, case)
+    assert figures["core_slope_spread_pct"] == pytest.approx(30.0, abs=0.01)
+
+
+# A 5 ps/mV core that slows to 2.5 ps/mV from 0.24 to 0.26 V has a mean of 950 ps / 200 mV. The chord
+# across the dip is 2.5 ps/mV, 47.4 % below the mean, and the other core bends by 30 %.
+@pytest.mark.parametrize("case", ["vcdu_gain_dip_p.dat", "vcdu_gain_dip_n.dat"])
+def test_dip_on_one_core_is_the_worst(tmp_path, case):
+    figures = gain_figures(tmp_path, case)
+    assert figures["core_slope_spread_pct"] == pytest.approx(100.0 * (1.0 - 2.5 / 4.75), abs=0.01)
 
 
 def test_core_delay_file(tmp_path):
@@ -98,6 +122,22 @@ def test_missing_file_fails(tmp_path):
 
 def test_core_that_never_fired_fails(tmp_path):
     assert run_script(GAIN_SCRIPT, tmp_path, "vcdu_gain_unfired.dat", "vcdu_gain.dat")[0] != 0
+
+
+def test_too_few_conversions_fail(tmp_path):
+    # The settling conversions and two more leave each core two inputs, too few for a local slope.
+    text = (CASES / "vcdu_gain_line.dat").read_text().splitlines()
+    kept = [line for line in text[1:] if float(line.split()[0]) < 66e-9]
+    (tmp_path / "vcdu_gain.dat").write_text("\n".join(text[:1] + kept) + "\n")
+    code, figures = run_script(GAIN_SCRIPT, tmp_path)
+    assert code != 0
+    assert "core_slope_spread_pct" not in figures
+
+
+def test_repeated_input_fails(tmp_path):
+    text = (CASES / "vcdu_gain_line.dat").read_text().replace("1.6000000000e-01", "1.5000000000e-01")
+    (tmp_path / "vcdu_gain.dat").write_text(text)
+    assert run_script(GAIN_SCRIPT, tmp_path)[0] != 0
 
 
 def test_garbled_file_fails(tmp_path):

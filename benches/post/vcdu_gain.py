@@ -8,6 +8,7 @@ import sys
 NOMINAL_GAIN_PS_PER_MV = 5.0
 FULL_SCALE_SPAN_MV = 400.0
 SETTLING_CONVERSIONS = 4
+SLOPE_POINTS = 3
 COLUMNS = ["time", "v(clk)", "v(outp)", "v(outn)", "v(vinp)", "v(vinn)"]
 
 
@@ -111,6 +112,34 @@ def linearity_pct(xs, ys, slope, intercept, span=FULL_SCALE_SPAN_MV):
     return 100.0 * worst / abs(slope * span)
 
 
+def core_points(records, core):
+    """Each core's (input V, delay ps) pairs, ordered by input."""
+    points = sorted((record[f"vin{core}"], record[f"delay_{core}_ps"]) for record in records)
+    if len(points) < SLOPE_POINTS:
+        raise WaveformError(f"core {core} has {len(points)} inputs, a slope needs {SLOPE_POINTS}")
+    if any(later - earlier < 1e-6 for (earlier, _), (later, _) in zip(points, points[1:])):
+        raise WaveformError(f"core {core} has two conversions at one input")
+    return points
+
+
+def slope_spread_pct(points):
+    """Largest deviation of a local slope from the mean slope, in percent, and the mean in ps/mV.
+
+    Both slopes are chords: the mean across the whole range, a local one across SLOPE_POINTS
+    neighbouring inputs, wide enough that time-step noise does not dominate.
+    """
+    (first_v, first_t), (last_v, last_t) = points[0], points[-1]
+    mean = (last_t - first_t) / (last_v - first_v)
+    if mean == 0:
+        raise WaveformError("a core's delay does not follow its input")
+    worst = 0.0
+    for start in range(len(points) - SLOPE_POINTS + 1):
+        (low_v, low_t), (high_v, high_t) = points[start], points[start + SLOPE_POINTS - 1]
+        local = (high_t - low_t) / (high_v - low_v)
+        worst = max(worst, abs(100.0 * (local / mean - 1.0)))
+    return worst, mean * 1e-3
+
+
 def write_core_delays(records, path):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -139,6 +168,12 @@ def main():
         slope, intercept = fit_line(xs, ys)
         linearity = linearity_pct(xs, ys, slope, intercept)
         write_core_delays(records, os.path.join(folder, "vcdu_core_delay.csv"))
+        spreads = []
+        for core in ("p", "n"):
+            spread, mean = slope_spread_pct(core_points(records, core))
+            print(f"core {core}: mean slope {mean:.4f} ps/mV, largest local deviation {spread:.2f} %",
+                  file=sys.stderr)
+            spreads.append(spread)
     except WaveformError as error:
         print(f"vcdu_gain: {error}", file=sys.stderr)
         return 1
@@ -146,6 +181,7 @@ def main():
     print(f"gain_ps_per_mv = {slope:.4f}")
     print(f"linearity_pct = {linearity:.4f}")
     print(f"gain_deviation_pct = {100.0 * (slope / NOMINAL_GAIN_PS_PER_MV - 1.0):.3f}")
+    print(f"core_slope_spread_pct = {max(spreads):.3f}")
     return 0
 
 

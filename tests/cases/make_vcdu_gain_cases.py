@@ -17,6 +17,19 @@ def line_delay(vin):
     return 500.0 + 5.0 * vin * 1e3
 
 
+def doubling_delay(vin):
+    # Slope rises from 4 ps/mV at 0.15 V to 8 ps/mV at 0.35 V.
+    x = vin * 1e3 - 150.0
+    return 500.0 + 4.0 * x + 4.0 * x * x / 400.0
+
+
+def dip_delay(vin):
+    # Slope 5 ps/mV except 2.5 ps/mV from 0.24 to 0.26 V.
+    x = vin * 1e3
+    flat = min(max(x - 240.0, 0.0), 20.0)
+    return 500.0 + 5.0 * x - 2.5 * flat
+
+
 def sweep(settling):
     inputs = [round(0.15 + 0.01 * step, 4) for step in range(21)]
     held = [inputs[0]] * settling
@@ -128,6 +141,12 @@ def cases(settling):
         "vcdu_gain_outlier_first.dat": waveform(conversions(settling, first=middle, errors={0: 30.0})),
         "vcdu_gain_outlier_last.dat": waveform(conversions(settling, first=middle, errors={20: 30.0})),
         "vcdu_gain_unfired.dat": waveform(conversions(settling, silent=15)),
+        "vcdu_gain_bend_p.dat": waveform(conversions(settling, delay_p=doubling_delay)),
+        "vcdu_gain_bend_n.dat": waveform(conversions(settling, delay_n=doubling_delay)),
+        "vcdu_gain_dip_p.dat": waveform(conversions(settling, delay_p=dip_delay,
+                                                    delay_n=doubling_delay)),
+        "vcdu_gain_dip_n.dat": waveform(conversions(settling, delay_p=doubling_delay,
+                                                    delay_n=dip_delay)),
     }
 
 
