@@ -11,9 +11,11 @@ XMin ibias ibias vss vss sg13_lv_nmos w=8u l=8u ng=2
 XMrefp irefp ibias vss vss sg13_lv_nmos w=44u l=8u ng=11
 XMrefn irefn ibias vss vss sg13_lv_nmos w=44u l=8u ng=11
 
-* Amplifier tail bias, about 2 uA
-XMtail_sink vtail ibias vss vss sg13_lv_nmos w=2u l=8u
-XMtail_diode vtail vtail vdd vdd sg13_lv_pmos w=2u l=1u
+* Amplifier tail bias, 10 uA
+* Both tails kick vtail through their gate-drain capacitance as they follow the ramp. At 10 uA the diode
+* brings vtail back between conversions, so a delay does not depend on the input before it.
+XMtail_sink vtail ibias vss vss sg13_lv_nmos w=8u l=8u ng=2
+XMtail_diode vtail vtail vdd vdd sg13_lv_pmos w=32u l=1u ng=4
 
 * Raised gate for the Wilson middle devices
 * The long, narrow diode puts vcasc low enough that the mirror pair stays saturated at ss, 0 C.
