@@ -52,6 +52,27 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 **Core outputs fall late at ss_cold.** After the falling clock edge the outputs fall about 1.8 ns later at ss_cold, once the reset has taken the ramp below the input. The TDC holds `done` and `sign` until `ring_rst`, and its window is gated by `clk_int`, so the late fall does no harm.
 
+**The first conversions of the gain bench ran late.** With one settling conversion, the first measured conversion of the first build came 34 ps late at ss_cold and the next ones 20, 11 and 7 ps late, because `vtail` and `vcasc` settle from their operating point over several conversions. Each core's first point sits at one end of its own sweep, so core p's slope read 3.9 ps/mV at 0.16 V and the other core's read high at 0.35 V, while the differential delay hid both. `vcdu_gain` now runs four settling conversions before the 21 measured ones. In the first build the ends then read 5.1 and 5.4 ps/mV at 0.16 V and the linearity 1.04 % instead of 1.11 % (`vcdu_gain`, ss_cold).
+
+**Each core's slope rose by a third toward 0.35 V.** Measured with `core_slope_spread_pct` (each core's slope over 20 mV against its mean over 0.15 to 0.35 V), the first build spread by 22.8 % at ss_cold, 10.5 % at ss_hot and 25.5 % at ss_cold_cap_bcs, the slope rising from 5.1 to 6.8 ps/mV at ss_cold (`vcdu_gain`). The amplifier resolves 1.3 to 1.6 ns after the crossing, so its delay, not the ramp, carried the bend. Three causes were found by scratch runs at ss_cold. The 24/1 um tail, at 28 uA in a W/L of 24, carried 7 to 12 % less current with its drain at 0.90 to 0.95 V than at 0.5 V. The NMOS-dominant transmission gate lost drive with the ramp above 0.4 V, where the amplifier is still resolving, and the ramp current fell 15 % by 0.6 V. Both tails kick the shared `vtail` by about 10 mV through their gate-drain capacitance as they follow the ramp, and the 2 uA diode restored it over several conversions. A scratch run with an ideal 28 uA tail in place of the device still spread by about 13 %, so the tail alone was not enough. The tail is now 88/1 um in eleven 8 um fingers, in moderate inversion, against a four-finger diode at 10 uA, the loads are 4/1 um, and the gate's PMOS is 3 um, which holds the ramp current within 3 % up to 0.6 V. The spread is now 5.2 % at ss_cold, 4.5 % at ss_hot and 4.5 % at ss_cold_cap_bcs, and at most 8.1 % at the other corners (`vcdu_gain`).
+
+**Bodies tied to the tail bent the slope at ss_hot.** With the pair's bodies on the tail node, the tail sat only 0.12 V above the load node at a 0.15 V crossing at ss_hot, less than the 0.13 V (four thermal voltages) that keeps the ramp-side device saturated in weak inversion at 100 C. The slope then rose toward the low end, and the spread was 11.0 % at ss_hot with 4/1 um loads and 14.7 % with a 40/0.3 um pair and 6/1 um loads. With the bodies on `vdd` the body effect lifts the tail more at a low input than at a high one, which gives the ramp-side device 0.19 V at that crossing while the tail keeps its headroom at 0.35 V at ss_cold. The pair therefore needs no well of its own.
+
+**A wide tail on the 2 uA diode drifted.** A 96/1 um tail biased from a diode at the first 2 uA loaded `vtail` with about 1.5 pF. The node then took more than 20 conversions to settle after each kick, and core p and core n read 5.3 % and 10.9 % over the same run because one sweeps up and the other down in time (scratch run, ss_cold). A 2 um long tail drifted even with a 10 uA diode. The diode now carries 10 uA in four fingers. After a full-scale conversion, a conversion at zero input moves each core's delay by less than 0.2 ps and their difference by 0.01 ps (scratch run, ss_cold).
+
+**Offset sigma over 6 mV with 8/1 um loads.** Loads of 8/1 um, which put the load node lowest, gave 6.18 mV over 40 samples at ss_cold (`vcdu_offset`). Gate-voltage sensitivities, taken with a 2 mV source in series with each gate of one core (scratch runs, ss_cold), show that the load mirror dominates the offset for every load tried. Each load device gives 11 to 12 ps of delay per sigma of its threshold mismatch, from 4 to 8 um² and W/L 2 to 8, because a larger load slows the load node about as much as it improves the match. The pair, the tail and the latch pull-down give 3 to 5 ps each. With about 4 ps a core assumed for the ramp current, the sensitivities predict 5.2 mV for the 8/1 um loads, 5.0 mV for the 4/1 um loads and 4.9 mV for the first build, so most of the step to 6.18 mV is the scatter of a 40-sample sigma (about 11 %). The 4/1 um loads were kept, and `vcdu_offset` gives 5.29 mV against 4.63 mV for the first build.
+
+**Results of the resized amplifier.** The MIM is 11.2 um square, which keeps G between the corners as shown below (`vcdu_gain`, schematic). G at ss_hot leaves 0.45 ps/mV, about 20 fF of ramp wire, below 5.7 ps/mV on the extracted netlist, and G at ss_cold_cap_bcs gives 38 codes with the 51 ps stage. At ss_cold and ss_hot all 40 mismatch samples keep both edges inside the clock-high phase, with the latest edge at 3.33 and 3.37 ns, against 3.49 and 3.54 ns for the first build (`vcdu_window`). The Wilson loop keeps at least 77.7 degrees of phase margin (`wilson_loop`), the ramp current moves 0.22 % from 0 to 0.40 V at ss_cold (`ramp_current`), and the power at tt is 0.673 mW (`power`).
+
+| Corner | G, ps/mV | Linearity, % of span | Core slope spread, % (before) |
+|---|---|---|---|
+| tt | 4.58 | 0.12 | 5.7 |
+| ss_cold | 5.38 | 0.36 | 5.2 (22.8) |
+| ss_hot | 5.26 | 0.33 | 4.5 (10.5) |
+| ff_cold | 4.05 | 0.09 | 6.1 |
+| ff_hot | 4.06 | 0.21 | 8.1 |
+| ss_cold_cap_bcs | 4.65 | 0.36 | 4.5 (25.5) |
+
 ## Whole-circuit benches
 
 **Ramp deck stopped at parse time.** A parameter named `last` in the ramp's PWL source was not accepted by ngspice ("unknown parameter (last)"). The ramp's end points are now `ramp_begin` and `ramp_end`.
