@@ -7,6 +7,8 @@ import sys
 
 NOMINAL_GAIN_PS_PER_MV = 5.0
 FULL_SCALE_SPAN_MV = 400.0
+SETTLING_CONVERSIONS = 4
+SLOPE_POINTS = 3
 COLUMNS = ["time", "v(clk)", "v(outp)", "v(outn)", "v(vinp)", "v(vinn)"]
 
 
@@ -59,16 +61,16 @@ def value_at(times, values, time):
     return values[-1]
 
 
-def conversions(waves):
-    """Return one record per conversion after the first, which only settles the bias."""
+def conversions(waves, settling=1):
+    """Return one record per conversion after the settling ones."""
     times = waves["time"]
     level = 0.5 * max(waves["v(clk)"])
     edges = rising_crossings(times, waves["v(clk)"], level)
-    if len(edges) < 2:
-        raise WaveformError("fewer than two clock edges")
+    if len(edges) < settling + 1:
+        raise WaveformError(f"fewer than {settling + 1} clock edges")
     period = edges[1] - edges[0]
     records = []
-    for edge in edges[1:]:
+    for edge in edges[settling:]:
         if edge + period > times[-1] + 1e-12:
             break
         stop = edge + period
@@ -88,7 +90,7 @@ def conversions(waves):
             "dt_ps": (outp[0] - outn[0]) * 1e12,
         })
     if not records:
-        raise WaveformError("no whole conversion after the first")
+        raise WaveformError("no whole conversion after the settling ones")
     return records
 
 
@@ -108,6 +110,34 @@ def fit_line(xs, ys):
 def linearity_pct(xs, ys, slope, intercept, span=FULL_SCALE_SPAN_MV):
     worst = max(abs(y - (slope * x + intercept)) for x, y in zip(xs, ys))
     return 100.0 * worst / abs(slope * span)
+
+
+def core_points(records, core):
+    """Each core's (input V, delay ps) pairs, ordered by input."""
+    points = sorted((record[f"vin{core}"], record[f"delay_{core}_ps"]) for record in records)
+    if len(points) < SLOPE_POINTS:
+        raise WaveformError(f"core {core} has {len(points)} inputs, a slope needs {SLOPE_POINTS}")
+    if any(later - earlier < 1e-6 for (earlier, _), (later, _) in zip(points, points[1:])):
+        raise WaveformError(f"core {core} has two conversions at one input")
+    return points
+
+
+def slope_spread_pct(points):
+    """Largest deviation of a local slope from the mean slope, in percent, and the mean in ps/mV.
+
+    Both slopes are chords: the mean across the whole range, a local one across SLOPE_POINTS
+    neighbouring inputs, wide enough that time-step noise does not dominate.
+    """
+    (first_v, first_t), (last_v, last_t) = points[0], points[-1]
+    mean = (last_t - first_t) / (last_v - first_v)
+    if mean == 0:
+        raise WaveformError("a core's delay does not follow its input")
+    worst = 0.0
+    for start in range(len(points) - SLOPE_POINTS + 1):
+        (low_v, low_t), (high_v, high_t) = points[start], points[start + SLOPE_POINTS - 1]
+        local = (high_t - low_t) / (high_v - low_v)
+        worst = max(worst, abs(100.0 * (local / mean - 1.0)))
+    return worst, mean * 1e-3
 
 
 def write_core_delays(records, path):
@@ -131,12 +161,19 @@ def main():
     try:
         folder = run_directory()
         print("reading vcdu_gain.dat", file=sys.stderr)
-        records = conversions(read_waveforms(os.path.join(folder, "vcdu_gain.dat")))
+        waves = read_waveforms(os.path.join(folder, "vcdu_gain.dat"))
+        records = conversions(waves, SETTLING_CONVERSIONS)
         xs = [record["input_mv"] for record in records]
         ys = [record["dt_ps"] for record in records]
         slope, intercept = fit_line(xs, ys)
         linearity = linearity_pct(xs, ys, slope, intercept)
         write_core_delays(records, os.path.join(folder, "vcdu_core_delay.csv"))
+        spreads = []
+        for core in ("p", "n"):
+            spread, mean = slope_spread_pct(core_points(records, core))
+            print(f"core {core}: mean slope {mean:.4f} ps/mV, largest local deviation {spread:.2f} %",
+                  file=sys.stderr)
+            spreads.append(spread)
     except WaveformError as error:
         print(f"vcdu_gain: {error}", file=sys.stderr)
         return 1
@@ -144,6 +181,7 @@ def main():
     print(f"gain_ps_per_mv = {slope:.4f}")
     print(f"linearity_pct = {linearity:.4f}")
     print(f"gain_deviation_pct = {100.0 * (slope / NOMINAL_GAIN_PS_PER_MV - 1.0):.3f}")
+    print(f"core_slope_spread_pct = {max(spreads):.3f}")
     return 0
 
 
