@@ -16,6 +16,11 @@ module ramtick_logic (
 
   localparam int LapBits = 11;
 
+  // Whole phases of T0, the time the window stays open after the second core
+  // edge. It is removed from every reading, and what it takes below zero is
+  // read as zero, so codes 0 and -1 lie either side of zero.
+  localparam int ZeroPhases = 4;
+
   // Hold the ring in reset between capture and the next start
   // ring_rst is the XOR of a falling-edge flop and a rising-edge flop. It
   // rises one clock-to-output after capture, and because only one of the two
@@ -104,6 +109,7 @@ module ramtick_logic (
   // Take laps from the counter away from the wavefront
   logic       use_tap0;
   logic [5:0] laps;
+  logic [8:0] count;
   logic [8:0] magnitude;
   logic       out_of_range;
 
@@ -111,9 +117,12 @@ module ramtick_logic (
   assign laps     = use_tap0 ? {1'b0, rises_tap0} - 6'(phase >= 4'd1)
                              : {1'b0, rises_tap4} - 6'(phase >= 4'd5);
 
-  // Flag a negative lap count as over range. It only arises when a counter
-  // missed an edge, and such a reading cannot be trusted.
-  assign magnitude    = {laps[4:0], phase};
+  // Remove the zero offset and clamp at zero
+  // The lap count is checked for a negative value before the offset is
+  // removed, because a negative count only arises when a counter missed an
+  // edge, and such a reading must not be clamped to a plausible zero.
+  assign count        = {laps[4:0], phase};
+  assign magnitude    = (count > 9'(ZeroPhases)) ? count - 9'(ZeroPhases) : 9'd0;
   assign out_of_range = !done_q || laps[5] || (magnitude > 9'd127);
 
   // Register the code

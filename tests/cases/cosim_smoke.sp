@@ -12,32 +12,33 @@ vclk clk_a 0 pulse(0 {vdd} 0 50p 50p 4.95n 10n)
 vrst rst_n_a 0 pwl(0 0 3n 0 3.05n {vdd})
 
 * Conversions from each rising edge at 10 ns intervals, window open 1 ns later
-*   10 ns  21 steps of 62 ps  vinp above vinn   code 21
-*   20 ns  40 steps of 62 ps  vinp below vinn   code -41
-*   30 ns  96 steps of 18 ps  vinp below vinn   code -97
-*   40 ns 150 steps of 18 ps  vinp above vinn   code 127, over
+* Each count includes the 4 steps of the zero offset that the logic removes.
+*   10 ns  25 steps of 62 ps  vinp above vinn   code 21
+*   20 ns  44 steps of 62 ps  vinp below vinn   code -41
+*   30 ns 100 steps of 18 ps  vinp below vinn   code -97
+*   40 ns 154 steps of 18 ps  vinp above vinn   code 127, over
 *   50 ns  one core silent     vinp below vinn   code -128, over
 *   60 ns   0 steps                              code 0
-*   70 ns   9 steps of 62 ps                     code 9
+*   70 ns  13 steps of 62 ps                     code 9
 vsteps steps 0 pwl(
 + 0 0.5
-+ 11n 0.5 12.302n 21.5 16n 21.5 16.001n 0.5
-+ 21n 0.5 23.48n 40.5 26n 40.5 26.001n 0.5
-+ 31n 0.5 32.728n 96.5 36n 96.5 36.001n 0.5
-+ 41n 0.5 43.7n 150.5 46n 150.5 46.001n 0.5
++ 11n 0.5 12.55n 25.5 16n 25.5 16.001n 0.5
++ 21n 0.5 23.728n 44.5 26n 44.5 26.001n 0.5
++ 31n 0.5 32.8n 100.5 36n 100.5 36.001n 0.5
++ 41n 0.5 43.772n 154.5 46n 154.5 46.001n 0.5
 + 51n 0.5 55.3n 239.39 56n 239.39 56.001n 0.5
-+ 71n 0.5 71.558n 9.5 76n 9.5 76.001n 0.5)
++ 71n 0.5 71.806n 13.5 76n 13.5 76.001n 0.5)
 vsign sign_a 0 pwl(0 0
 + 21n 0 21.01n {vdd} 26n {vdd} 26.01n 0
 + 31n 0 31.01n {vdd} 36n {vdd} 36.01n 0
 + 51n 0 51.01n {vdd} 56n {vdd} 56.01n 0)
 vdone done_a 0 pwl(0 0
-+ 12.302n 0 12.312n {vdd} 16n {vdd} 16.01n 0
-+ 23.48n 0 23.49n {vdd} 26n {vdd} 26.01n 0
-+ 32.728n 0 32.738n {vdd} 36n {vdd} 36.01n 0
-+ 43.7n 0 43.71n {vdd} 46n {vdd} 46.01n 0
++ 12.55n 0 12.56n {vdd} 16n {vdd} 16.01n 0
++ 23.728n 0 23.738n {vdd} 26n {vdd} 26.01n 0
++ 32.8n 0 32.81n {vdd} 36n {vdd} 36.01n 0
++ 43.772n 0 43.782n {vdd} 46n {vdd} 46.01n 0
 + 61n 0 61.01n {vdd} 66n {vdd} 66.01n 0
-+ 71.558n 0 71.568n {vdd} 76n {vdd} 76.01n 0)
++ 71.806n 0 71.816n {vdd} 76n {vdd} 76.01n 0)
 
 * Force the start pattern while ring_rst is high
 .func held(n, k) {lower_tap(n, k) * (1 - u(v(ring_rst_a) - threshold))}

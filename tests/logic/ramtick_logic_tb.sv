@@ -46,7 +46,12 @@ module ramtick_logic_tb;
   endfunction
 
   // Model the ring and the held core flags
+  // The window stays open for T0 after the second core edge, so the ring runs
+  // ZeroPhases more steps than the magnitude the logic reports.
+  localparam int ZeroPhases = 4;
+
   int ring_steps = 0;
+  bit tap4_stuck = 0;
 
   always @(ring_rst, rst_n)
     if (ring_rst || !rst_n) begin
@@ -61,6 +66,10 @@ module ramtick_logic_tb;
     if (!ring_rst) begin
       ring_steps++;
       tap = ring_pattern(ring_steps);
+      if (tap4_stuck) begin
+        tap[4]  = 1'b1;
+        tap[12] = 1'b0;
+      end
     end
   endtask
 
@@ -104,18 +113,25 @@ module ramtick_logic_tb;
     return negative ? ~magnitude : magnitude;
   endfunction
 
+  // Take what the offset leaves of a raw count, clamped at zero
+  function automatic int offset_removed(input int raw_steps);
+    return (raw_steps > ZeroPhases) ? raw_steps - ZeroPhases : 0;
+  endfunction
+
   // Run one conversion from the next rising edge
+  // The ring runs raw_steps in all, of which ZeroPhases belong to T0.
   // runt_mode 1 disturbs the stage that switches next, 2 the one that just switched.
-  task automatic convert(input int steps, input int step_ps, input bit negative,
-                         input bit fires, input int runt_mode, input int open_ps,
-                         input string note);
-    bit over_range;
+  task automatic convert_raw(input int raw_steps, input int step_ps, input bit negative,
+                             input bit fires, input int runt_mode, input int open_ps,
+                             input string note);
+    int  steps;
+    bit  over_range;
 
     @(posedge clk);
     #(open_ps);
     sign = negative;
     if (fires) begin
-      repeat (steps) step_ring(step_ps);
+      repeat (raw_steps) step_ring(step_ps);
       if (runt_mode == 1)
         runt(ring_steps % 8, ring_steps + 1);
       else if (runt_mode == 2 && ring_steps > 0)
@@ -123,12 +139,39 @@ module ramtick_logic_tb;
       done = 1'b1;
     end
 
+    steps      = offset_removed(raw_steps);
     over_range = !fires || steps > 127;
     expect_result(steps, step_ps, expected_code(steps, negative, over_range), over_range, note);
 
     // Keep a ring with one core silent running through capture
     if (!fires)
       while (!ring_rst) step_ring(step_ps);
+  endtask
+
+  task automatic convert(input int steps, input int step_ps, input bit negative,
+                         input bit fires, input int runt_mode, input int open_ps,
+                         input string note);
+    convert_raw(steps + ZeroPhases, step_ps, negative, fires, runt_mode, open_ps, note);
+  endtask
+
+  // Run one conversion whose tap 4 is already high at the start
+  // The lap counter on tap 4 then misses its first rise, the lap count taken
+  // from it is negative, and the logic must flag the reading instead of
+  // clamping it to zero.
+  task automatic convert_missed_lap(input int raw_steps, input int step_ps, input bit negative,
+                                    input string note);
+    @(negedge clk);
+    #500;
+    tap[4]     = 1'b1;
+    tap[12]    = 1'b0;
+    tap4_stuck = 1'b1;
+    @(posedge clk);
+    #750;
+    sign = negative;
+    repeat (raw_steps) step_ring(step_ps);
+    done       = 1'b1;
+    tap4_stuck = 1'b0;
+    expect_result(raw_steps, step_ps, expected_code(raw_steps, negative, 1'b1), 1'b1, note);
   endtask
 
   // Check each result one clock after capture
@@ -192,6 +235,9 @@ module ramtick_logic_tb;
     end
   endtask
 
+  // Raw counts in the first lap whose laps come from the counter on tap 4
+  int missed_phases[4] = '{7, 8, 9, 10};
+
   initial begin
     // Apply reset from time zero
     rst_n = 1'b0;
@@ -245,7 +291,24 @@ module ramtick_logic_tb;
 
     // Open the window late in the clock-high phase
     for (int steps = 0; steps <= 32; steps++)
-      convert(steps, 62, steps % 2, 1'b1, 0, 2900, "late window");
+      convert(steps, 62, steps % 2, 1'b1, 0, 2600, "late window");
+
+    // Read every raw count that the offset takes to zero or below
+    for (int raw_steps = 0; raw_steps <= ZeroPhases + 1; raw_steps++) begin
+      convert_raw(raw_steps, 18, 1'b0, 1'b1, 0, 750, "fast clamp positive");
+      convert_raw(raw_steps, 18, 1'b1, 1'b1, 0, 750, "fast clamp negative");
+      convert_raw(raw_steps, 62, 1'b0, 1'b1, 0, 750, "slow clamp positive");
+      convert_raw(raw_steps, 62, 1'b1, 1'b1, 0, 750, "slow clamp negative");
+    end
+    $display("clamp tests done");
+
+    // Miss the first lap on tap 4 where the decoder takes laps from it
+    foreach (missed_phases[i]) begin
+      convert_missed_lap(missed_phases[i], 18, 1'b0, "missed lap positive");
+      convert_missed_lap(missed_phases[i], 62, 1'b1, "missed lap negative");
+    end
+    convert(3, 62, 1'b0, 1'b1, 0, 750, "after missed lap");
+    $display("missed lap tests done");
 
     // Leave one core silent
     convert(0, 18, 1'b0, 1'b0, 0, 750, "fast silent positive");
@@ -279,7 +342,7 @@ module ramtick_logic_tb;
     check_enabled = 1;
     #1000;
     sign = 1'b1;
-    repeat (37) step_ring(18);
+    repeat (37 + ZeroPhases) step_ring(18);
     done = 1'b1;
     expect_result(37, 18, ~8'd37, 1'b0, "first after mid-run reset");
     convert(19, 62, 1'b0, 1'b1, 0, 750, "second after mid-run reset");
