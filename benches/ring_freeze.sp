@@ -69,13 +69,13 @@ repeat 18
   let stop = t0 + 1.02e-9 + cycle*0.023e-9
   let bad = 0
 
-  * Read the taps shortly after the stop and again 4 ns later
-  * The first read waits 0.5 ns because at ff_hot the window closes about 0.25 ns after the source edge
-  * and a stage caught mid-swing then takes up to 0.15 ns to regenerate.
+  * Read the taps shortly after the stop and again 3.5 ns later
+  * The first read waits 0.8 ns because at ff_hot the window closes about 0.3 ns after the source edge,
+  * T0 included, and a stage caught mid-swing then takes up to 0.15 ns to regenerate.
   let phase_read = vector(2)
   let read = 0
   repeat 2
-    let at = stop + 0.5e-9 + read*3.5e-9
+    let at = stop + 0.8e-9 + read*3.5e-9
     let index = mean(time lt at)*length(time)
     let low = 0
     let high = 0
@@ -169,13 +169,13 @@ repeat 18
   let phase_late = phase_read[1]
   let cycle_skew = skew[cycle - 1]
   if counted[cycle - 1] gt 0
-    echo cycle $&cycle reads phase $&phase_early then $&phase_late, bad $&bad, window skew $&cycle_skew ps
+    echo cycle $&cycle reads phase $&phase_early then $&phase_late, bad $&bad, window less gap $&cycle_skew ps
   else
     echo cycle $&cycle reads phase $&phase_early then $&phase_late, bad $&bad
   end
 end
 
-* Start against stop skew over gaps above 150 ps, for the record only
+* Window width less the gap over gaps above 150 ps, T0 included, for the record only
 * Cycles with shorter gaps hold zero, so they are pushed out of range before the extremes are taken.
 let skew_mean = mean(skew)/mean(counted)
 let skew_low = vecmin(skew + (1 - counted)*1e6)
