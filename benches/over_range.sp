@@ -11,11 +11,20 @@ Vclk clk_source 0 PULSE(0 {vdd} 0 50p 50p 4.95n {period})
 Rclk clk_source clk 50
 Vrst rst_n 0 PWL(0 0 12n 0 12.05n {vdd})
 
-* One input at the supply, above the ramp's reach, the other at -0.1 V
-* The inputs swap in the clock-low phase of each period.
+* Silent cores, then one input stepped beyond the ramp's reach
+* Conversion k starts at start + k * period, and its inputs change 4.9 ns earlier, in the clock-low phase.
+* The first two conversions hold one input at the supply, above the ramp's reach, and the other at -0.1 V.
+* The next eighteen hold vinn at 0.25 V and step vinp from 0.35 V to 0.69 V in 20 mV steps, so its core
+* fires later each time until it no longer fires before the falling edge.
 .param low=-0.1
-Vp inp_source 0 PWL(0 {vdd} 25n {vdd} 25.1n {low} 35n {low} 35.1n {vdd} 45n {vdd} 45.1n {low})
-Vn inn_source 0 PWL(0 {low} 25n {low} 25.1n {vdd} 35n {vdd} 35.1n {low} 45n {low} 45.1n {vdd})
+Vp inp_source 0 PWL(0 {vdd} 25n {vdd} 25.1n {low} 35n {low} 35.1n 0.35 45n 0.35
++ 45.1n 0.37 55n 0.37 55.1n 0.39 65n 0.39 65.1n 0.41 75n 0.41
++ 75.1n 0.43 85n 0.43 85.1n 0.45 95n 0.45 95.1n 0.47 105n 0.47
++ 105.1n 0.49 115n 0.49 115.1n 0.51 125n 0.51 125.1n 0.53 135n 0.53
++ 135.1n 0.55 145n 0.55 145.1n 0.57 155n 0.57 155.1n 0.59 165n 0.59
++ 165.1n 0.61 175n 0.61 175.1n 0.63 185n 0.63 185.1n 0.65 195n 0.65
++ 195.1n 0.67 205n 0.67 205.1n 0.69)
+Vn inn_source 0 PWL(0 {low} 25n {low} 25.1n {vdd} 35n {vdd} 35.1n 0.25)
 Rp inp_source vinp 1k
 Rn inn_source vinn 1k
 
@@ -30,13 +39,13 @@ Xdut vdd vss vinp vinn clk ibias
 .control
 shell cp "$ROOT/build/rtl/ramtick_cosim.vvp" .
 save code_value over lowest inp_source inn_source vdd
-tran 0.5n 80n
+tran 0.5n 226n
 
 * Read each conversion one period after it started
 linearize code_value over lowest inp_source inn_source vdd
 let supply = vdd[0]
 let k = 0
-while k < 4
+while k < 20
   let ts = 20n + k * 10n
   let ir = floor((ts + 2n) / 0.5n + 0.5)
   let io = floor((ts + 15n) / 0.5n + 0.5)
@@ -49,7 +58,7 @@ while k < 4
 end
 
 * Spoil the record if any logic output went unknown
-let lowest_seen = vecmin(lowest[40,159])
+let lowest_seen = vecmin(lowest[40,451])
 if lowest_seen < -0.5
   echo "x x x x" >> over_range_codes.txt
 end

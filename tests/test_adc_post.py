@@ -72,6 +72,12 @@ def test_ramp_rejects_bad_input(tmp_path, case):
 @pytest.mark.parametrize("case, bad", [
     ("over_range_flagged.txt", 0),
     ("over_range_mixed.txt", 4),
+    ("over_range_sweep.txt", 0),
+    ("over_range_sweep_falling.txt", 0),
+    ("over_range_sweep_lost_lap.txt", 1),
+    ("over_range_sweep_gained_lap.txt", 1),
+    ("over_range_sweep_back_in.txt", 1),
+    ("over_range_sweep_wrong_sign.txt", 2),
 ])
 def test_over_range_known_answers(tmp_path, case, bad):
     status, figures = run_over_range(case, tmp_path)
@@ -85,6 +91,7 @@ def test_over_range_known_answers(tmp_path, case, bad):
     "over_range_one_order.txt",
     "over_range_unknown.txt",
     "over_range_garbled.txt",
+    "over_range_sweep_no_reach.txt",
 ])
 def test_over_range_rejects_bad_input(tmp_path, case):
     status, figures = run_over_range(case, tmp_path)
