@@ -88,7 +88,7 @@ XPTR1B trim1b d1b vdd vdd sg13_lv_pmos w=4.4u l=0.13u
 XNTR1B trim1b d1b vss vss sg13_lv_nmos w=2.93u l=0.13u
 
 * Closing inverters
-* Half again the old stop buffer, to drive the wider closing devices below.
+* As wide as the last start buffers, to drive the wide closing devices below.
 XPC1 closeb d2a vdd vdd sg13_lv_pmos w=13.5u l=0.13u ng=2
 XNC1 closeb d2a vss vss sg13_lv_nmos w=9u l=0.13u ng=2
 XPC2 close  d2b vdd vdd sg13_lv_pmos w=13.5u l=0.13u ng=2
