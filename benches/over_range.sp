@@ -39,6 +39,9 @@ Xdut vdd vss vinp vinn clk ibias
 .control
 shell cp "$ROOT/build/rtl/ramtick_cosim.vvp" .
 save code_value over lowest inp_source inn_source vdd
+
+* Keep the default truncation tolerance, as in the ramp
+set xtrtol=7
 tran 0.5n 226n
 
 * Read each conversion one period after it started
