@@ -108,3 +108,63 @@ Second reading
      - major
      - Slow-corner stage budget lowered to 58 ps, and a project corner ``ss_cold_cap_bcs`` (slow transistors, 1.08 V, 0 C, smallest MIM) added, where every row without its own corner list must hold.
      - ``ring_stage_slow``, and ``ramp_codes``, ``time_gain`` and ``linearity`` at ``ss_cold_cap_bcs``
+
+Review of the first build
+-------------------------
+
+The first build was read as netlists, benches and sign-off results, and the revised plan was then read against the requirements by one reader who had no part in it. Each case below was checked against the built circuit or its runs before the design was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The TDC loses part of every window, by an amount that moves with the corner. ``ring_freeze`` in 23 ps steps read long windows exactly at ff_hot, about 0.4 step low at tt and about 1.2 steps low at ss_cold, where every gap up to 135 ps read zero. Codes 0 and -1 were 2.7 to 3 steps wide at the slow corners, a dead band of about ±25 mV where the adaptive-voltage loop settles, and a loss of 1.2 steps alone would hold the ENOB near 4.0 bits.
+     - blocker
+     - The second core edge releases a replica of the ring's first stage, whose switches are driven by an eighth-scale copy of the ring's switch driver, so it starts as late as the ring does at every corner. Two ring-like stages follow, and the window closes after them. The logic removes four whole phases and clamps at zero. The closing switch drivers were made twice as strong, because a slow closing edge lost most ring time at ss_cold, which the replica of the opening edge does not copy.
+     - ``tdc_zero_residual``, ``tdc_zero_residual_slow``, ``adc_ramp``; ``enob`` once the model is built
+   * - 12
+     - A T0 of whole stages leaves the residual at about ±0.5 step, so codes 0 and -1 are 0.5 or 1.5 steps wide, and at ff_cold a half-step code is narrower than the ramp's 3.15 mV spacing.
+     - major
+     - A gate load on the first delay stage adds the fraction of a stage that centres the residual, and it follows the ring over the corners. ``tdc_zero`` gives residuals from -0.068 step (ff_hot) to +0.032 step (tt) on the schematic.
+     - ``tdc_zero_residual``, ``tdc_zero_residual_slow``
+   * - 13
+     - With every window beyond the runt region, a residual shifts every transition by the same fraction of a step. Near Nyquist 0.435 of that error falls outside the fundamental, and a line fitted to the model's codes is biased by 1.5 times the residual over the code count.
+     - major
+     - The ENOB budget carries 0.435 times the residual step. The model will take the residual from a transistor run at the same corner, and its gain from transitions beyond codes 0 and -1.
+     - ``enob`` and ``model_agreement``, pending until the model is built
+   * - 14
+     - ``done`` rose four gates after the second core edge, while the ring froze later. An input just beyond range at ss_cold fired at about 4.43 ns, ``done`` was captured high while the ring still ran, and the code read about +15 instead of +30 with ``over`` low.
+     - major
+     - ``done`` starts only once the window has closed after the stop path fired, and then passes four ring-like stages, about 0.43 ns at the slow corners. A window closed by the falling clock alone never raises it, so a late core edge reads as ``over`` with a saturated code.
+     - ``over_range_flagged`` at tt, ss_cold and ss_hot, with one input stepped from 0.35 V beyond the ramp's reach in 20 mV steps
+   * - 15
+     - Subtracting K and clamping at zero would hide a negative lap count, which the first logic flags as ``over``, and give a silent zero where the loop settles.
+     - minor
+     - The lap count is checked before K is subtracted, and only what K takes below zero is clamped.
+     - logic testbench (``make test``), a case with a negative lap count expecting ``over``
+   * - 16
+     - ``rst_n`` released inside the recovery window of a rising edge lets one flip-flop leave reset an edge before the other. ``ring_rst`` then stays high for a whole clock-high phase and the next code reads 0 or -1 with ``valid`` high.
+     - minor
+     - Not built yet. ``rst_n`` will be released through a two-flop synchronizer on ``clk``.
+     - ``logic_reset`` and the flow's recovery timing, pending
+   * - 17
+     - At 1.08 V, ss, 0 C the amplifier tail left saturation before a 0.35 V crossing, and each core's delay slope rose from about 4 to 6.8 ps/mV across the range. Only the symmetry of the two cores held the linearity at 1.11 % (1.30 % at ``ss_cold_cap_bcs``). Scratch runs found two more causes, the transmission gate losing drive above a 0.4 V ramp while the amplifier still resolves, and the shared tail bias recovering too slowly between conversions.
+     - major
+     - Tail in moderate inversion (88/1 um in eleven fingers), transmission gate PMOS widened to 3 um, tail bias diode at 10 uA, loads at W/L 4, MIM 11.2 um square to keep G centred. Each core's slope now stays within 4.5 to 5.2 % of its mean at the slow corners on the schematic.
+     - ``core_slope_flat`` at ss_cold, ss_hot and ``ss_cold_cap_bcs``; ``linearity``
+   * - 18
+     - The whole sign-off took 20 to 40 minutes on 8 cores and each corner's ramp 14 to 30 minutes (102,243 accepted time points at tt), before extraction, the model and the flow were added.
+     - major
+     - ngspice cuts its truncation tolerance from 7 to 1 wherever an XSPICE device is present. The whole-circuit decks restore the default, which cut the ramp's accepted time points by 48.6 % and its iterations by 40.6 % at tt with the same 54 codes and no conversion more than one code away.
+     - ``rusage`` counts at the end of the ramp's log; the README's benchmark
+   * - 19
+     - G was 5.48 ps/mV at ss_hot on the schematic, 8.7 % inside the 6 ps/mV limit, and extraction adds wire to the ramp node at about 4 % for every 10 fF.
+     - minor
+     - The ramp node is drawn short (about 9 fF of wire a core). G is held at or below 5.7 ps/mV at ss_hot on the extracted pair, with at least 35 codes at ``ss_cold_cap_bcs``.
+     - ``time_gain_extracted``, ``ramp_codes_margin``

@@ -106,7 +106,7 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 The wall time of the ramp fell from 886 to 553 s at tt and from 862 to 555 s at ss_cold on this machine, with other runs beside it.
 
-**Codes 0 and -1 are wide.** At tt, codes 0 and -1 each cover 6 of the 128 ramp conversions, where the other codes cover 2 or 3 (`adc_ramp`, tt). The shortest windows are lost in the TDC front end, as the scratch runs at ss_cold showed for gaps up to 120 ps. This is not fixed yet. It costs linearity near zero and will show in the model's ENOB once the model takes the front end's behaviour from the ring runs.
+**Codes 0 and -1 are wide.** At tt, codes 0 and -1 each cover 6 of the 128 ramp conversions, where the other codes cover 2 or 3 (`adc_ramp`, tt). The shortest windows are lost in the TDC front end, as the scratch runs at ss_cold showed for gaps up to 120 ps. The window now closes a replica start-up after the second core edge, and codes 0 and -1 take three conversions each at tt (see "Zero offset centred by a replica start" and "Codes 0 and -1 in the ramp" under the ring oscillator TDC).
 
 ## Layout
 
