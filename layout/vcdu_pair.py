@@ -23,8 +23,8 @@ SIZES = {
     "XMin": ("nmos", 4.0, 8.0, 2),
     "XMrefp": ("nmos", 4.0, 8.0, 11),
     "XMrefn": ("nmos", 4.0, 8.0, 11),
-    "XMtail_sink": ("nmos", 2.0, 8.0, 1),
-    "XMtail_diode": ("pmos", 2.0, 1.0, 1),
+    "XMtail_sink": ("nmos", 4.0, 8.0, 2),
+    "XMtail_diode": ("pmos", 8.0, 1.0, 4),
     "XMcasc_sink": ("nmos", 2.0, 8.0, 1),
     "XMcasc_diode": ("pmos", 0.5, 8.0, 1),
     # vcdu_core
@@ -33,14 +33,14 @@ SIZES = {
     "XM4": ("pmos", 6.0, 0.5, 2),
     "XM2": ("pmos", 6.0, 0.5, 2),
     "XMtn": ("nmos", 4.0, 0.13, 1),
-    "XMtp": ("pmos", 1.0, 0.13, 1),
+    "XMtp": ("pmos", 3.0, 0.13, 1),
     "XMdummy": ("nmos", 2.0, 0.13, 1),
     "XMreset": ("nmos", 1.0, 0.13, 1),
     "XM7": ("pmos", 5.0, 0.3, 4),
     "XM8": ("pmos", 5.0, 0.3, 4),
-    "XM9": ("pmos", 2.0, 1.0, 12),
-    "XM10": ("nmos", 3.0, 1.5, 1),
-    "XM11": ("nmos", 3.0, 1.5, 1),
+    "XM9": ("pmos", 8.0, 1.0, 11),
+    "XM10": ("nmos", 4.0, 1.0, 1),
+    "XM11": ("nmos", 4.0, 1.0, 1),
     "XM12": ("nmos", 4.0, 0.5, 1),
     "XM13": ("nmos", 0.3, 0.13, 1),
     "XM14": ("pmos", 0.6, 0.13, 1),
@@ -48,7 +48,7 @@ SIZES = {
     "XM16": ("pmos", 1.0, 0.13, 1),
     "XM17": ("nmos", 1.0, 0.13, 1),
     "XM18": ("pmos", 2.0, 0.13, 1),
-    "XCramp": ("cmim", 10.95, 10.95, 1),
+    "XCramp": ("cmim", 11.2, 11.2, 1),
 }
 
 OUTPUT = "build/layout/vcdu_pair.gds"
@@ -171,42 +171,54 @@ def ntap(cell, x, y, length, height=1.0):
 
 # Bias row
 # Rotated fingers, 4 um wide and 8 um long, at a 4.6 um pitch with gate contacts in the gaps.
-# P and N are the two references, I the input diode, D a dummy tied to vss. The pattern puts
-# the references' centroids within 0.05 of a pitch of the input diode's.
-BIAS_PATTERN = "DPNNPNPNPPNPIINPNNPNPNPPND"
+# P and N are the two references, I the input diode, T the tail sink, D a dummy tied to vss. The
+# pattern puts the references' centroids within 0.05 of a pitch of the input diode's, and the tail
+# sink's on it.
+BIAS_PATTERN = "DTPNNPNPNPPNPIINPNNPNPNPPNTD"
 BIAS_PITCH = 4.6
-BIAS_X0 = -59.5
+BIAS_X0 = -64.1
 BIAS_Y = 1.6
 BIAS_TRACKS = {"irefn": 10.98, "irefp": 11.58, "vtail": 12.18, "vcasc": 12.78}
+BIAS_NAMES = {"P": "XMrefp", "N": "XMrefn", "I": "XMin", "T": "XMtail_sink", "D": "XMin"}
+# drain column of each kind inside its finger, mirror images about the axis
+BIAS_COLUMNS = {"P": 1.2, "N": 2.8, "T": 2.0}
+BIAS_DRAINS = {"P": "irefp", "N": "irefn", "T": "vtail"}
 
 # Core n is drawn in its own frame, inner edge at x = 0; core p is its mirror image
 CORE_X = 3.8
 CORE_Y = 13.3
 CORE_TOP = 22.1
 CORE_RIGHT = 61.3
+ISLAND = (44.0, 1.1, 54.5, 8.0)
+TAIL_DIODE_X = 54.1
+
+# Ends of the bias rail; the raised-gate sink sits beyond the right dummy
+BLOCK_LEFT = -(CORE_X + CORE_RIGHT)
+BLOCK_RIGHT = 68.2
 
 
 def draw_bias(cell):
-    ptap(cell, -63.5, 0.3, 127.0)
-    box(cell, "metal1", -63.6, 0.2, 63.6, 1.0)
+    ptap(cell, BLOCK_LEFT + 0.1, 0.3, BLOCK_RIGHT - BLOCK_LEFT - 0.2)
+    box(cell, "metal1", BLOCK_LEFT, 0.2, BLOCK_RIGHT, 1.0)
     length = SIZES["XMin"][2]
     top = BIAS_Y + 0.68 + length
     gate_y = BIAS_Y + 0.34 + length / 2
-    names = {"P": "XMrefp", "N": "XMrefn", "I": "XMin", "D": "XMin"}
     xs = []
     for index, kind in enumerate(BIAS_PATTERN):
         x = BIAS_X0 + index * BIAS_PITCH
         xs.append(x)
-        Mos(cell, names[kind], x, BIAS_Y, fingers=1, rotated=True)
+        Mos(cell, BIAS_NAMES[kind], x, BIAS_Y, fingers=1, rotated=True)
         # source strip to the rail
         box(cell, "metal1", x + 0.5, 0.6, x + 3.5, BIAS_Y + 0.23)
-    # gate contacts between reference fingers
+
+    # Join the gates between the fingers
     for index in range(1, len(BIAS_PATTERN) - 2):
         x = xs[index] + 4.0
         box(cell, "gatpoly", x, gate_y - 0.15, x + 0.6, gate_y + 0.15)
         box(cell, "cont", x + 0.22, gate_y - 0.08, x + 0.38, gate_y + 0.08)
     box(cell, "metal1", xs[1] + 3.8, gate_y - 0.16, xs[-2] + 0.2, gate_y + 0.16)
-    # dummies: gate, source and drain on vss
+
+    # Tie the dummies' gate, source and drain to vss
     for x, outer in ((xs[0], xs[0] - 0.6), (xs[-1], xs[-1] + 4.0)):
         box(cell, "gatpoly", outer, gate_y - 0.15, outer + 0.6, gate_y + 0.15)
         box(cell, "cont", outer + 0.22, gate_y - 0.08, outer + 0.38, gate_y + 0.08)
@@ -217,41 +229,41 @@ def draw_bias(cell):
             box(cell, "metal1", x + 3.8, 0.6, outer + 0.46, top - 0.07)
             box(cell, "metal1", x + 3.5, top - 0.23, outer + 0.46, top - 0.07)
 
-    # drains: input diode to its gate line, references up to their tracks
+    # Take the input diode's drains to its gate line and the others up to their tracks
     drain_y = top - 0.15
     for index, kind in enumerate(BIAS_PATTERN):
         x = xs[index]
         if kind == "I":
             box(cell, "metal1", x + 1.8, gate_y, x + 2.2, top - 0.07)
-        elif kind in "PN":
-            column = x + (1.2 if kind == "P" else 2.8)
-            track = BIAS_TRACKS["irefp" if kind == "P" else "irefn"]
+        elif kind in BIAS_COLUMNS:
+            column = x + BIAS_COLUMNS[kind]
+            track = BIAS_TRACKS[BIAS_DRAINS[kind]]
             via(cell, column, drain_y, 1, 2, bottom=(0.4, 0.26))
             wire(cell, "metal2", [(column, drain_y), (column, track)])
             via(cell, column, track, 2, 3)
-    first_p = BIAS_PATTERN.index("P")
-    last_p = BIAS_PATTERN.rindex("P")
-    first_n = BIAS_PATTERN.index("N")
-    last_n = BIAS_PATTERN.rindex("N")
-    wire(cell, "metal3", [(xs[first_p] + 1.2, BIAS_TRACKS["irefp"]), (xs[last_p] + 1.2, BIAS_TRACKS["irefp"])])
-    wire(cell, "metal3", [(xs[first_n] + 2.8, BIAS_TRACKS["irefn"]), (xs[last_n] + 2.8, BIAS_TRACKS["irefn"])])
-    wire(cell, "metal3", [(xs[0] - 2.2, BIAS_TRACKS["vtail"]), (CORE_X + 20.0, BIAS_TRACKS["vtail"])])
+    for kind in "PNT":
+        first = BIAS_PATTERN.index(kind)
+        last = BIAS_PATTERN.rindex(kind)
+        track = BIAS_TRACKS[BIAS_DRAINS[kind]]
+        start = xs[first] + BIAS_COLUMNS[kind]
+        if kind == "T":
+            start = -(CORE_X + TAIL_DIODE_X) - 0.8
+        wire(cell, "metal3", [(start, track), (xs[last] + BIAS_COLUMNS[kind], track)])
     wire(cell, "metal3", [(-(CORE_X + 25.33), BIAS_TRACKS["vcasc"]), (xs[-1] + 6.2, BIAS_TRACKS["vcasc"])])
 
-    # tail and raised-gate sinks outside the dummies, gates reached on metal2
-    for name, x, outer, net in (("XMtail_sink", xs[0] - 3.2, xs[0] - 3.8, "vtail"),
-                                ("XMcasc_sink", xs[-1] + 5.2, xs[-1] + 7.2, "vcasc")):
-        Mos(cell, name, x, BIAS_Y, rotated=True)
-        box(cell, "metal1", x + 0.3, 0.6, x + 1.7, BIAS_Y + 0.23)
-        box(cell, "gatpoly", outer, gate_y - 0.15, outer + 0.6, gate_y + 0.15)
-        box(cell, "cont", outer + 0.22, gate_y - 0.08, outer + 0.38, gate_y + 0.08)
-        via(cell, outer + 0.3, gate_y, 1, 2)
-        inner = xs[1] + 4.3 if outer < 0 else xs[-2] - 0.3
-        via(cell, inner, gate_y, 1, 2)
-        wire(cell, "metal2", [(outer + 0.3, gate_y), (inner, gate_y)])
-        via(cell, x + 1.0, drain_y, 1, 2, bottom=(0.4, 0.26))
-        wire(cell, "metal2", [(x + 1.0, drain_y), (x + 1.0, BIAS_TRACKS[net])])
-        via(cell, x + 1.0, BIAS_TRACKS[net], 2, 3)
+    # Raised-gate sink outside the right dummy, gate reached on metal2
+    x, outer = xs[-1] + 5.2, xs[-1] + 7.2
+    Mos(cell, "XMcasc_sink", x, BIAS_Y, rotated=True)
+    box(cell, "metal1", x + 0.3, 0.6, x + 1.7, BIAS_Y + 0.23)
+    box(cell, "gatpoly", outer, gate_y - 0.15, outer + 0.6, gate_y + 0.15)
+    box(cell, "cont", outer + 0.22, gate_y - 0.08, outer + 0.38, gate_y + 0.08)
+    via(cell, outer + 0.3, gate_y, 1, 2)
+    inner = xs[-2] - 0.3
+    via(cell, inner, gate_y, 1, 2)
+    wire(cell, "metal2", [(outer + 0.3, gate_y), (inner, gate_y)])
+    via(cell, x + 1.0, drain_y, 1, 2, bottom=(0.4, 0.26))
+    wire(cell, "metal2", [(x + 1.0, drain_y), (x + 1.0, BIAS_TRACKS["vcasc"])])
+    via(cell, x + 1.0, BIAS_TRACKS["vcasc"], 2, 3)
     return xs, gate_y, top
 
 
@@ -264,17 +276,26 @@ ROW_A_TRACKS = {"vss": 2.45, "ramp": 3.25, "source": 4.05, "p": 4.85, "q": 5.65,
 CLOCK_LINES = {"clkb_int": 0.4, "clk_int": 1.0}
 ROW_B_Y = 8.6
 ROW_B_TRACKS = {"source": 9.6, "x": 10.4, "c": 12.0, "b": 13.0}
-AMP_TRACKS = {"y": 8.0, "tail": 9.2, "x": 10.4}
 RAIL_TOP = (20.9, 21.7)
 MIM_STACK = (18.2, 3.25)
+MIM_TOP = -0.91
 
 # Wilson row: A is XM1 (drain c), B is XM3 (drain b), D a dummy on vdd
 WILSON_PATTERN = "DAABBBBAAAABBBBAAD"
 WILSON_X = 28.3
-# Input pair: A is XM7 (gate vin, drain x), B is XM8 (gate ramp, drain y), in ABBAABBA
+
+# Amplifier: input pair at the bottom, its ramp bar level with the ramp track, then the well tap
+# and the tail, in one n-well on vdd. A is XM7 (gate vin, drain x), B is XM8 (gate ramp, drain y).
 PAIR_PATTERN = "ABBAABBA"
 PAIR_X = 8.0
-PAIR_Y = 7.2
+PAIR_Y = ROW_A_TRACKS["ramp"] + 0.33
+AMP_TRACKS = {"y": PAIR_Y + 0.8, "tail": PAIR_Y + 2.0, "x": PAIR_Y + 3.2}
+AMP_TAP_Y = PAIR_Y + 5.68
+TAIL_X = 2.2
+TAIL_Y = AMP_TAP_Y + 1.6
+TAIL_BUS = TAIL_Y + 4.0
+X_RISER = 18.0
+AMP_TIES = (1.8, 19.3)
 
 
 def draw_amplifier(cell):
@@ -289,15 +310,19 @@ def draw_amplifier(cell):
     loads = Mos(cell, "XM10", 2.0, 1.4, fingers=2)
     loads.gate_bar(cell, [0, 1], 1)
     box(cell, "metal1", loads.strip(1) - 0.08, 0.4, loads.strip(1) + 0.08, 1.4)
-    box(cell, "metal1", 5.6, 4.3, loads.strip(2) + 0.08, 4.88)
+    box(cell, "metal1", loads.strip(2) - 0.31, loads.top - 0.1, loads.strip(2) + 0.08, loads.top + 0.48)
     strip_via(cell, loads.strip(0), 3.0)
     strip_via(cell, loads.strip(2), 3.0)
     wire(cell, "metal2", [(loads.strip(0), 3.0), (loads.strip(0), AMP_TRACKS["x"])], 0.24)
     wire(cell, "metal2", [(loads.strip(2), 3.0), (loads.strip(2), AMP_TRACKS["y"])], 0.24)
 
-    # Input pair well, tied to vdd through its own tap
-    box(cell, "nwell", 5.6, 5.2, 16.1, 13.0)
-    ntap(cell, 6.0, 5.45, 9.7)
+    # One well for the pair, its dummies and the tail, tapped between pair and tail
+    box(cell, "nwell", 5.6, PAIR_Y - 0.6, 16.1, AMP_TAP_Y)
+    box(cell, "nwell", 1.0, AMP_TAP_Y - 0.4, 20.7, 19.44)
+    ntap(cell, 1.3, AMP_TAP_Y, 18.6)
+    tap_middle = AMP_TAP_Y + 0.5
+
+    # Input pair in common centroid, dummies on vdd at both ends
     box(cell, "psd", PAIR_X - 1.76, PAIR_Y - 0.3, PAIR_X + 7.5, PAIR_Y + 5.3)
     pair = Mos(cell, "XM7", PAIR_X, PAIR_Y, fingers=8)
     nets = ["x", "tail", "y", "tail", "x", "tail", "y", "tail", "x"]
@@ -312,45 +337,43 @@ def draw_amplifier(cell):
     for x in (PAIR_X - 1.58, PAIR_X + pair.span + 0.6):
         dummy = Mos(cell, "XM7", x, PAIR_Y, fingers=1)
         dummy.gate_bar(cell, [0], 1)
-        box(cell, "metal1", x + 0.07, PAIR_Y + 5.0, x + 0.91, PAIR_Y + 5.48)
-        box(cell, "metal1", x + 0.07, 6.2, x + 0.23, PAIR_Y + 0.2)
-        box(cell, "metal1", x + 0.75, 6.2, x + 0.91, PAIR_Y + 0.2)
+        box(cell, "metal1", x + 0.07, PAIR_Y + 5.0, x + 0.91, AMP_TAP_Y + 0.1)
     wire(cell, "metal2", [(loads.strip(2), AMP_TRACKS["y"]), (pair.strip(6), AMP_TRACKS["y"])])
     wire(cell, "metal2", [(pair.strip(1), AMP_TRACKS["tail"]), (pair.strip(7), AMP_TRACKS["tail"])])
-    wire(cell, "metal2", [(loads.strip(0), AMP_TRACKS["x"]), (37.59, AMP_TRACKS["x"])])
 
-    # vin from the top edge, ramp from the switches
+    # Take x past the tail to the latch on its row B track
+    wire(cell, "metal2", [(loads.strip(0), AMP_TRACKS["x"]), (X_RISER, AMP_TRACKS["x"]),
+                          (X_RISER, ROW_B_TRACKS["x"]), (37.59, ROW_B_TRACKS["x"])])
+
+    # vin from the top edge, ramp straight along its track from the switches
     stack(cell, 10.2, PAIR_Y + 5.33, 1, 3)
     wire(cell, "metal3", [(10.2, PAIR_Y + 5.33), (10.2, CORE_TOP)])
     via(cell, 12.0, PAIR_Y - 0.33, 1, 2, sizes={1: (0.29, 0.21)})
-    wire(cell, "metal2", [(12.0, PAIR_Y - 0.33), (17.0, PAIR_Y - 0.33), (17.0, ROW_A_TRACKS["ramp"]),
-                          (MIM_STACK[0], ROW_A_TRACKS["ramp"])])
+    wire(cell, "metal2", [(12.0, ROW_A_TRACKS["ramp"]), (MIM_STACK[0], ROW_A_TRACKS["ramp"])])
 
-    # Tail source well
-    box(cell, "nwell", 1.0, 14.8, 20.7, 19.44)
-    ntap(cell, 1.5, 18.2, 18.7)
-    tail = Mos(cell, "XM9", 2.2, 15.6)
-    tail.gate_bar(cell, list(range(12)), -1)
-    box(cell, "metal1", tail.gate(11), 15.12, 20.25, 15.42)
-    for index in range(13):
+    # Tail, gated from above, sources down to the well tap
+    tail = Mos(cell, "XM9", TAIL_X, TAIL_Y)
+    tail.gate_bar(cell, list(range(tail.fingers)), 1)
+    tail_bar = tail.top + 0.33
+    box(cell, "metal1", tail.gate(tail.fingers - 1), tail_bar - 0.15, 20.25, tail_bar + 0.15)
+    drains = []
+    for index in range(tail.fingers + 1):
         if index % 2 == 0:
-            box(cell, "metal1", tail.strip(index) - 0.08, 17.5, tail.strip(index) + 0.08, 18.4)
+            box(cell, "metal1", tail.strip(index) - 0.08, AMP_TAP_Y + 0.9, tail.strip(index) + 0.08, TAIL_Y + 0.1)
         else:
-            strip_via(cell, tail.strip(index), 16.6)
-    wire(cell, "metal2", [(tail.strip(1), 16.6), (tail.strip(11), 16.6)])
+            strip_via(cell, tail.strip(index), TAIL_BUS)
+            drains.append(tail.strip(index))
+    wire(cell, "metal2", [(min(drains), TAIL_BUS), (max(drains), TAIL_BUS)])
     stack(cell, pair.strip(7), AMP_TRACKS["tail"], 2, 3)
-    stack(cell, pair.strip(7), 16.6, 2, 3)
-    wire(cell, "metal3", [(pair.strip(7), AMP_TRACKS["tail"]), (pair.strip(7), 16.6)])
+    stack(cell, pair.strip(7), TAIL_BUS, 2, 3)
+    wire(cell, "metal3", [(pair.strip(7), AMP_TRACKS["tail"]), (pair.strip(7), TAIL_BUS)])
 
-    # Well ties to vdd: input pair well through metal3, tail well across the ring on metal2
-    stack(cell, 15.5, 5.95, 1, 3)
-    stack(cell, 15.5, 18.7, 1, 3)
-    wire(cell, "metal3", [(15.5, 5.95), (15.5, 18.7)])
-    for x in (3.0, 19.0):
-        via(cell, x, 18.7, 1, 2)
-        via(cell, x, 21.3, 1, 2)
-        wire(cell, "metal2", [(x, 18.7), (x, 21.3)])
-    return pair, tail
+    # Tie the well tap to the top rail on metal3
+    for x in AMP_TIES:
+        stack(cell, x, tap_middle, 1, 3)
+        stack(cell, x, sum(RAIL_TOP) / 2, 1, 3)
+        wire(cell, "metal3", [(x, tap_middle), (x, sum(RAIL_TOP) / 2)])
+    return pair, tail, tail_bar
 
 
 def draw_switches_and_latch(cell):
@@ -471,28 +494,29 @@ def draw_core(core):
     box(core, "metal1", -CORE_X, RAIL_TOP[0], CORE_RIGHT, RAIL_TOP[1])
     ntap(core, 22.4, 20.8, CORE_RIGHT - 22.8)
 
-    pair, tail = draw_amplifier(core)
+    pair, tail, tail_bar = draw_amplifier(core)
     draw_switches_and_latch(core)
     draw_wilson(core)
 
     # vtail from the bias row on metal4
-    stack(core, 20.0, 15.27, 1, 4)
-    wire(core, "metal4", [(20.0, 15.27), (20.0, -CORE_Y + BIAS_TRACKS["vtail"])])
+    stack(core, 20.0, tail_bar, 1, 4)
+    wire(core, "metal4", [(20.0, tail_bar), (20.0, -CORE_Y + BIAS_TRACKS["vtail"])])
 
     # Ramp: top plate reached through a stack from the ramp track
+    size = SIZES["XCramp"][1]
     via(core, MIM_STACK[0], MIM_STACK[1], 2, 5, pad=0.62, sizes={2: (0.4, 0.4)})
-    mim_x, mim_y = MIM_STACK[0] - 5.475, -0.91 - 10.95
-    capacitor = layout.create_cell("cmim", "SG13_dev", {"w": um(10.95), "l": um(10.95)})
+    mim_x, mim_y = MIM_STACK[0] - size / 2, MIM_TOP - size
+    capacitor = layout.create_cell("cmim", "SG13_dev", {"w": um(size), "l": um(size)})
     core.insert(pya.DCellInstArray(capacitor.cell_index(), pya.DTrans(pya.DVector(mim_x, mim_y))))
     box(core, "topvia1", MIM_STACK[0] - 0.21, MIM_STACK[1] - 0.21, MIM_STACK[0] + 0.21, MIM_STACK[1] + 0.21)
-    box(core, "topmetal1", MIM_STACK[0] - 0.82, mim_y + 9.0, MIM_STACK[0] + 0.82, MIM_STACK[1] + 0.82)
+    box(core, "topmetal1", MIM_STACK[0] - 0.82, MIM_TOP - 1.95, MIM_STACK[0] + 0.82, MIM_STACK[1] + 0.82)
 
     # Bottom plate down to the bias row's rail
-    for x in (mim_x + 1.0, mim_x + 9.95):
+    for x in (mim_x + 1.0, mim_x + size - 1.0):
         stack(core, x, -CORE_Y + 1.0, 1, 5)
 
     # Island well for the bias diodes placed by the top cell
-    box(core, "nwell", 44.0, 1.1, 54.5, 8.0)
+    box(core, "nwell", *ISLAND)
 
 
 CLOCK_BANDS = [
@@ -561,6 +585,39 @@ def draw_diode(cell, name, x, track):
     via(cell, landing, track, 3, 4)
 
 
+def draw_tail_diode(cell):
+    # Tail diode turned on its side in core p's island, so its 8 um fingers fit under the Wilson row
+    x = -(CORE_X + TAIL_DIODE_X)
+    y = CORE_Y + 1.6
+    device = Mos(cell, "XMtail_diode", x, y, rotated=True)
+    strips = [y + 0.15 + index * device.pitch for index in range(device.fingers + 1)]
+    gates = [y + 0.34 + index * device.pitch + device.length / 2 for index in range(device.fingers)]
+    right = x + device.finger
+
+    # Join the gate ends on the outer side and tie the drains to them
+    box(cell, "gatpoly", x - 0.48, gates[0] - 0.5, x - 0.18, gates[-1] + 0.5)
+    for gate in gates:
+        box(cell, "cont", x - 0.41, gate - 0.08, x - 0.25, gate + 0.08)
+    box(cell, "metal1", x - 0.48, gates[0] - 0.55, x - 0.18, gates[-1] + 0.55)
+    for strip in strips[1::2]:
+        box(cell, "metal1", x - 0.48, strip - 0.08, x + 0.4, strip + 0.08)
+
+    # Join the sources on the inner side and take them up to vdd on metal3
+    box(cell, "metal1", right + 0.18, strips[0] - 0.08, right + 0.48, strips[-1] + 0.08)
+    for strip in strips[0::2]:
+        box(cell, "metal1", right - 0.4, strip - 0.08, right + 0.48, strip + 0.08)
+    middle = (strips[0] + strips[-1]) / 2
+    rail = CORE_Y + sum(RAIL_TOP) / 2
+    stack(cell, right + 0.33, middle, 1, 3)
+    stack(cell, right + 0.33, rail, 1, 3)
+    wire(cell, "metal3", [(right + 0.33, middle), (right + 0.33, rail)])
+
+    # Take the gate down to the vtail track on metal4
+    stack(cell, x - 0.33, middle, 1, 4)
+    wire(cell, "metal4", [(x - 0.33, middle), (x - 0.33, BIAS_TRACKS["vtail"])])
+    via(cell, x - 0.33, BIAS_TRACKS["vtail"], 3, 4)
+
+
 def build():
     top_cell = layout.create_cell("vcdu_pair")
     draw_bias(top_cell)
@@ -577,12 +634,11 @@ def build():
         via(top_cell, side * (CORE_X + 20.0), BIAS_TRACKS["vtail"], 3, 4)
         via(top_cell, side * (CORE_X + 25.33), BIAS_TRACKS["vcasc"], 3, 4)
     draw_diode(top_cell, "XMcasc_diode", CORE_X + 45.0, BIAS_TRACKS["vcasc"])
-    draw_diode(top_cell, "XMtail_diode", -(CORE_X + 46.68), BIAS_TRACKS["vtail"])
+    draw_tail_diode(top_cell)
 
     # vss between the bias rail and the cores' rail
     for side in (1, -1):
         box(top_cell, "metal1", side * 64.3, 0.2, side * 64.9, CORE_Y + 0.8)
-    box(top_cell, "metal1", -64.9, 0.2, 64.9, 1.0)
 
     # ibias from the input diode's gate line
     via(top_cell, 0, 6.0, 1, 2)
