@@ -293,7 +293,7 @@ AMP_TRACKS = {"y": PAIR_Y + 0.8, "tail": PAIR_Y + 2.0, "x": PAIR_Y + 3.2}
 AMP_TAP_Y = PAIR_Y + 5.68
 TAIL_X = 2.2
 TAIL_Y = AMP_TAP_Y + 1.6
-TAIL_BUS = TAIL_Y + 4.0
+TAIL_BUS = TAIL_Y + SIZES["XM9"][1] / 2
 X_RISER = 18.0
 AMP_TIES = (1.8, 19.3)
 
@@ -598,13 +598,14 @@ def draw_tail_diode(cell):
     box(cell, "gatpoly", x - 0.48, gates[0] - 0.5, x - 0.18, gates[-1] + 0.5)
     for gate in gates:
         box(cell, "cont", x - 0.41, gate - 0.08, x - 0.25, gate + 0.08)
-    box(cell, "metal1", x - 0.48, gates[0] - 0.55, x - 0.18, gates[-1] + 0.55)
+    box(cell, "metal1", x - 0.48, strips[0] - 0.08, x - 0.18, strips[-1] + 0.08)
     for strip in strips[1::2]:
         box(cell, "metal1", x - 0.48, strip - 0.08, x + 0.4, strip + 0.08)
 
     # Join the sources on the inner side and take them up to vdd on metal3
-    box(cell, "metal1", right + 0.18, strips[0] - 0.08, right + 0.48, strips[-1] + 0.08)
-    for strip in strips[0::2]:
+    sources = strips[0::2]
+    box(cell, "metal1", right + 0.18, sources[0] - 0.08, right + 0.48, sources[-1] + 0.08)
+    for strip in sources:
         box(cell, "metal1", right - 0.4, strip - 0.08, right + 0.48, strip + 0.08)
     middle = (strips[0] + strips[-1]) / 2
     rail = CORE_Y + sum(RAIL_TOP) / 2
