@@ -94,15 +94,17 @@ The wall time of the ramp fell from 886 to 553 s at tt and from 862 to 555 s at 
 
 ## Layout
 
-`vcdu_pair` is drawn by `layout/vcdu_pair.py` (`make layout`), which places the kit's PCells one at a time and draws every wire, via and label from written coordinates. `make layout-plot` redraws `doc/vcdu_pair_layout.png` from the GDS. The block is 130 um by 35.4 um, 4648 um² by the sign-off's LVS figure, against about 4000 um² in the budget. The bias row of 26 rotated 4/8 um fingers spans the whole width at the bottom, with the two MIM capacitors above it. Core p and core n are one cell placed twice, the second as a mirror image, and the clock buffer sits between them on the axis.
+`vcdu_pair` is drawn by `layout/vcdu_pair.py` (`make layout`), which places the kit's PCells one at a time and draws every wire, via and label from written coordinates. `make layout-plot` redraws `doc/vcdu_pair_layout.png` from the GDS. The size table `SIZES` at the top of the script must follow `circuit/` finger by finger, because LVS compares every device with the schematic and the extracted netlist is what the benches simulate. The block is 133.3 um by 35.7 um, 4759 um² by the sign-off's LVS figure, against about 4000 um² in the budget. The bias row of 28 rotated 4/8 um fingers spans the whole width at the bottom, with the two MIM capacitors above it and the raised-gate sink beyond its right end. Core p and core n are one cell placed twice, core p as a mirror image, and the clock buffer sits between them on the axis.
 
 | Structure | Arrangement |
 |---|---|
-| References and input diode | one row `DPNNPNPNPPNPIINPNNPNPNPPND` (P, N the references, I the input diode, D dummies on vss); the references' centroids lie within 0.05 of a finger pitch of the diode's |
+| References, input diode and tail sink | one row `DTPNNPNPNPPNPIINPNNPNPNPPNTD` (P, N the references, I the input diode, T the tail sink, D dummies on vss); the references' centroids lie within 0.05 of a finger pitch of the diode's, and the tail sink's on it |
 | Wilson mirror pair | one PCell of 18 fingers of 8.75 um, `DAABBBBAAAABBBBAAD` with dummies on vdd |
-| Input pair | 8 fingers of 5 um in `ABBAABBA`, dummies on vdd at both ends, in its own n-well |
-| Amplifier | substrate-tie guard ring round the loads, the input pair's well and the tail source's well; the two wells are 1.8 um apart, so the input pair's body can move to its own net |
-| Ramp capacitor | bottom plate on vss over the bias row, top plate reached through a TopVia1 stack next to the switches |
+| Input pair | 8 fingers of 5 um in `ABBAABBA`, dummies on vdd at both ends, its ramp gate bar level with the ramp track |
+| Amplifier tail | 11 fingers of 8/1 um above the input pair in the same n-well on vdd, gated from above, sources taken down to the well tap between the two |
+| Amplifier | substrate-tie guard ring round the loads and the shared well |
+| Bias diodes | the tail diode's four 8/1 um fingers lie on their side in core p's well island under the Wilson row, the raised-gate diode in core n's |
+| Ramp capacitor | 11.2 um square, bottom plate on vss over the bias row, top plate reached through a TopVia1 stack next to the switches |
 | Clocks | `clk_int` and `clkb_int` leave the buffer on the axis and run on metal3 to each core, so both branches are mirror images |
 
 **PCells placed at the origin and mirrored.** The first script placed each PCell with `pya.DTrans(x, y)`. With two numbers that constructor reads a rotation code and a mirror flag, so every device landed at the origin, mirrored, and the extracted inverter had its rails shorted. Each instance is now placed with `pya.DTrans(pya.DVector(x, y))`.
@@ -113,27 +115,35 @@ The wall time of the ramp fell from 886 to 553 s at tt and from 862 to 555 s at 
 
 **Implant gaps between separate PMOS (pSD.b).** The input pair and its dummies, and the Wilson row's three PCells, left pSD gaps of 0.18 to 0.28 um, against 0.31 um. One pSD rectangle now covers each group.
 
-**Well tie beside a long gate bar (M1.e).** The input pair well's tie was 0.2 um from the 4 um gate bar of the ramp-side fingers, against 0.22 um for a parallel run over 1 um. The tie was moved 0.1 um down.
+**Well tie beside a long gate bar (M1.e).** In the first layout the input pair well's tie was 0.2 um from the 4 um gate bar of the ramp-side fingers, against 0.22 um for a parallel run over 1 um. The tie was moved 0.1 um down.
 
 **Clock stages shorted on the axis (LVS).** The links between the clock inverters all ran on the axis, and a metal3 via pad of the `clkb_int` link touched the metal3 link of the second stage, which joined `n1`, `n2` and `clkb_int` into one net. The clock input landed on the first link's pad the same way. The second link now runs 0.7 um off the axis and the clock input beside it.
 
 **Tail and raised-gate tracks missing (LVS).** The first layout drew the vertical links from the cores down to the `vtail` and `vcasc` tracks but not the tracks, and LVS reported the tail sources' gates as floating. The two metal3 tracks now run under both cores.
 
-**Ramp node wire.** The extracted ramp node carries 9.0 fF of wire capacitance in each core (`signoff extract`, capacitance only), against the 4 fF estimate the schematic carried, so it adds 5 fF, within the 10 fF the time gain budget allows. Most of it is the metal2 run from the switches to the input pair's gate bar and the via stack to the top plate. The two cores' ramp nodes agree within 0.01 fF.
+**Layout behind the resized amplifier (LVS).** Once the amplifier was resized in the schematic, LVS reported six devices at their old sizes: the tail (24 against 88 um), its diode (2 against 32 um) and sink (2 against 8 um), the loads (3/1.5 against 4/1 um), the transmission gate's PMOS (1 against 3 um) and the MIM (119.9 against 125.44 um²). Eleven 8 um tail fingers are 15.5 um wide and 8 um tall and did not fit above the input pair of the first floorplan. The pair now sits low with its ramp bar on the ramp track, and the tail lies above it in the same well, which the pair's bodies on `vdd` allow. Four 8 um diode fingers would reach into the Wilson row, so they lie on their side in core p's island. The tail sink takes two fingers of the input diode's own size at the ends of the bias row, which pushed the raised-gate sink 3.1 um beyond the first block's edge.
+
+**Metal3 notch on the tail track (M3.b).** The tail diode's metal4 landing was first placed 0.03 um from the tail sink's via on the `vtail` track, and the two 0.4 um pads left a notch in the 0.3 um track. The diode was moved 0.3 um outward in the island.
+
+**Circuit faults no longer reached a simulation.** Every bench of `signoff/ramtick.toml` simulates the extracted pair, so the two circuit faults, which patched only the schematic, were not caught. Under them `time_gain` stayed at 3.82 to 5.14 ps/mV and `core_slope_flat` at 4.49 to 6.13 %, the clean figures (`signoff run signoff/ramtick.toml --only faults`). Each fault now makes its slip in `layout/vcdu_pair.py` and in the schematic, so that the extraction still matches, and is built with `make layout`. `wilson_gate_to_drain` cuts the Wilson output device's gate bar off `vcasc` and ties it to its drain, and `time_gain` then reads 7.67 ps/mV at ss_cold, with three corners above 6 ps/mV.
+
+**A long tail does not fit the amplifier.** The tail fault first made the tail and its diode 4 um long. At a 4.38 um finger pitch the eleven tail fingers are 48.5 um wide against the 21 um amplifier, and the overlapping drawing cannot be extracted. The fault therefore narrows the fingers instead. With 2 um fingers, which give the W/L of the 4 um long tail, the extracted pair spread by 13.6 % at ss_cold, 8.0 % at ss_hot and 14.4 % at ss_cold_cap_bcs (scratch `vcdu_gain` runs), inside the 15 % row, while the 4 um long tail spread by 19.2 % at ss_cold and 23.7 % at ss_cold_cap_bcs on the schematic (scratch runs). `amplifier_tail_narrow` draws 1 um fingers, and `core_slope_flat` then reads 20.3 % at ss_cold_cap_bcs, with two of its three corners above 15 % (`signoff run signoff/ramtick.toml --only faults`).
+
+**Ramp node wire.** The extracted ramp node carries 8.5 fF of wire capacitance in each core (`signoff extract`, capacitance only), against 9.0 fF in the first layout, and the two cores' ramp nodes agree within 0.01 fF. The ramp now runs straight along its metal2 track from the switches to the input pair's ramp bar. Of the 8.5 fF, 4.1 fF is to `vss`, 1.2 fF to `vdd` and 1.1 fF to the Wilson output, whose track runs beside the ramp's in row A. The time gain budget allows 10 fF.
 
 Every estimated wire load inside the block came out of the schematic (`Cclk_wire`, `Cclkb_wire`, `Cramp_wire`, `Cout_wire`). The wires from the pair to the TDC stay as estimates of 10 fF each on `outp`, `outn` and `clk_int` in `circuit/ramtick.spice`, and the benches that load the pair alone with its next stage (`vcdu_gain`, `vcdu_offset`, `vcdu_window`, `ramp_current`) carry the same three capacitors.
 
-**Figures on the extracted pair.** These come from `signoff sim signoff/ramtick.toml BENCH --corner CORNER --samples 0`, which simulates the netlist extracted from `build/layout/vcdu_pair.gds`, with the wire estimates to the TDC in the bench.
+**Figures on the extracted pair.** These come from `signoff sim signoff/ramtick.toml BENCH --corner CORNER --samples 0`, which simulates the netlist extracted from `build/layout/vcdu_pair.gds`, with the wire estimates to the TDC in the bench. The last column is the schematic's time gain from the section above.
 
-| Bench | Corner | Time gain (ps/mV) | Linearity error (% of span) |
-|---|---|---|---|
-| `vcdu_gain` | tt | 4.149 | 0.638 |
-| `vcdu_gain` | ss_cold | 5.001 | 1.046 |
-| `vcdu_gain` | ss_hot | 5.337 | 0.926 |
-| `vcdu_gain` | ff_cold | 3.576 | 0.512 |
-| `vcdu_gain` | ff_hot | 3.970 | 0.664 |
-| `vcdu_gain` | ss_cold_cap_bcs | 4.320 | 1.187 |
+| Corner | G, ps/mV | Linearity, % of span | Core slope spread, % | G on the schematic, ps/mV |
+|---|---|---|---|---|
+| tt | 4.348 | 0.163 | 6.2 | 4.58 |
+| ss_cold | 5.141 | 0.422 | 6.1 | 5.38 |
+| ss_hot | 5.027 | 0.379 | 4.5 | 5.26 |
+| ff_cold | 3.819 | 0.138 | 6.8 | 4.05 |
+| ff_hot | 3.851 | 0.257 | 8.8 | 4.06 |
+| ss_cold_cap_bcs | 4.436 | 0.445 | 5.7 | 4.65 |
 
-The time gain at ss_hot is 5.34 ps/mV against the project's 5.7 ps/mV row, so no ramp current trim is needed. It is lower than the 5.48 ps/mV that the schematic gave before the layout, although the ramp node gained 5 fF of wire. That comparison mixes two netlists and two sets of wire estimates, and a schematic run of the present benches was not made. `ramp_current` at ss_cold gives 55.56 uA with a 0.32 % change from 0 to 0.40 V on the extracted pair, and `signoff run signoff/vcdu_pair.toml` gives 0.05 to 0.32 % over its three corners.
+G on the extracted pair is 4 to 6 % below the schematic's at every corner, although the ramp node gained 8.5 fF of wire. The extracted devices carry `pre_layout=0`, which takes the model's own allowance for layout parasitics out of the gate overlap and charge lengths. With `pre_layout=1` set on every device of the same extracted netlist, G was 5.46 ps/mV at ss_cold and 4.64 ps/mV at tt (scratch runs), 1.5 % and 1.2 % above the schematic. The time gain at ss_hot is 5.03 ps/mV against the project's 5.7 ps/mV row, so no ramp current trim is needed. `ramp_current` at ss_cold gives 55.56 uA with a 0.27 % change from 0 to 0.40 V, and `signoff run signoff/vcdu_pair.toml` gives 0.05 to 0.27 % over its three corners and ends in `SIGNOFF PASS`, with its planted layout fault caught by LVS.
 
-With mismatch, on the extracted pair: `vcdu_offset` over 40 samples at ss_cold gives an offset sigma of 4.57 mV (samples from -11.7 to +10.7 mV), and `vcdu_window` over 40 samples keeps both edges inside the clock-high phase in all 40 at ss_cold (latest edge 3.27 to 3.38 ns after the clock) and in all 40 at ss_hot (3.37 to 3.44 ns).
+With mismatch, on the extracted pair (`--samples 40 -j 2`), `vcdu_offset` at ss_cold gives an offset sigma of 5.79 mV (samples from -9.5 to +16.5 mV), against 5.29 mV on the schematic, and 0.21 mV inside the 6 mV limit. The extracted netlist has one instance for each drawn finger, so its samples are other draws than the schematic's. Two samples, at 14.6 and 16.5 mV, carry much of the sigma, and the other 38 give 4.60 mV. G at ss_cold is also 4.5 % lower than on the schematic, which raises the input-referred share of every delay mismatch by about as much. `vcdu_window` keeps both edges inside the clock-high phase in all 40 samples at ss_cold (latest edge 3.27 to 3.37 ns after the clock) and at ss_hot (3.33 to 3.42 ns).
