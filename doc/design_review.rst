@@ -166,5 +166,5 @@ The first build was read as netlists, benches and sign-off results, and the revi
    * - 19
      - G was 5.48 ps/mV at ss_hot on the schematic, 8.7 % inside the 6 ps/mV limit, and extraction adds wire to the ramp node at about 4 % for every 10 fF.
      - minor
-     - The ramp node is drawn short (about 9 fF of wire a core). G is held at or below 5.7 ps/mV at ss_hot on the extracted pair, with at least 35 codes at ``ss_cold_cap_bcs``.
+     - The ramp node is drawn short (8.5 fF of wire a core, extracted). G is held at or below 5.7 ps/mV at ss_hot on the extracted pair, with at least 35 codes at ``ss_cold_cap_bcs``.
      - ``time_gain_extracted``, ``ramp_codes_margin``
