@@ -52,7 +52,7 @@ Xdut vdd vss outp outn clk_int ring_rst
 .save v(vdd) v(outp) v(outn) v(xdut.window) v(sign) v(done)
 .save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7)
 .save v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15)
-.tran 2p 180n 0 20p
+.tran 2p 181n 0 20p
 
 .control
 run
@@ -69,13 +69,28 @@ repeat 18
   let stop = t0 + 1.02e-9 + cycle*0.023e-9
   let bad = 0
 
-  * Read the taps shortly after the stop and again 3.5 ns later
-  * The first read waits 0.8 ns because at ff_hot the window closes about 0.3 ns after the source edge,
-  * T0 included, and a stage caught mid-swing then takes up to 0.15 ns to regenerate.
+  * Find the window's edges and the core edges
+  let window_rise = 0
+  let window_fall = 0
+  let outp_rise = 0
+  let outn_rise = 0
+  meas tran window_rise when v(xdut.window)=$&half rise=1 td=$&t0 > /dev/null
+  meas tran window_fall when v(xdut.window)=$&half fall=1 td=$&t0 > /dev/null
+  meas tran outp_rise when v(outp)=$&half rise=1 td=$&t0 > /dev/null
+  meas tran outn_rise when v(outn)=$&half rise=1 td=$&t0 > /dev/null
+  if (window_fall le t0) | (window_fall gt t0 + 6e-9)
+    let bad = 1
+    let window_fall = stop
+  end
+
+  * Read the taps 0.5 ns after the window closed and again 3.5 ns later
+  * The read follows the window rather than the stop, because the stop path with T0 takes 0.3 ns at
+  * ff_hot and over 0.6 ns at the slow corners. 0.5 ns is the settling time that the conversion timing
+  * allows between the latest freeze and the capture.
   let phase_read = vector(2)
   let read = 0
   repeat 2
-    let at = stop + 0.8e-9 + read*3.5e-9
+    let at = window_fall + 0.5e-9 + read*3.5e-9
     let index = mean(time lt at)*length(time)
     let low = 0
     let high = 0
@@ -121,14 +136,16 @@ repeat 18
   end
   let phases[cycle] = phase_read[1]
 
-  * Check the held flags after clk_int falls and after ring_rst rises
+  * Check the held flags after clk_int falls, and that ring_rst has cleared them before the next start
+  * At 1.08 V, ff, 100 C the replica and the done delay take about 1.5 ns to follow ring_rst, which the
+  * clock-low phase allows many times over.
   let sign_expected = cycle % 2
   let at = t0 + 7.7e-9
   let index = mean(time lt at)*length(time)
   if (v(done)[index] lt half) | ((v(sign)[index] gt half) ne sign_expected)
     let bad = 1
   end
-  let at = t0 + 9.5e-9
+  let at = t0 + 10.2e-9
   let index = mean(time lt at)*length(time)
   if (v(done)[index] gt half) | (v(sign)[index] gt half)
     let bad = 1
@@ -149,14 +166,6 @@ repeat 18
   end
 
   * Window width against the gap between the core edges
-  let window_rise = 0
-  let window_fall = 0
-  let outp_rise = 0
-  let outn_rise = 0
-  meas tran window_rise when v(xdut.window)=$&half rise=1 td=$&t0 > /dev/null
-  meas tran window_fall when v(xdut.window)=$&half fall=1 td=$&t0 > /dev/null
-  meas tran outp_rise when v(outp)=$&half rise=1 td=$&t0 > /dev/null
-  meas tran outn_rise when v(outn)=$&half rise=1 td=$&t0 > /dev/null
   let gap = mag(outp_rise - outn_rise)
   if (window_rise gt t0) & (window_fall gt window_rise) & (outp_rise gt t0) & (outn_rise gt t0) & (gap gt 0.15e-9)
     let skew[cycle] = (window_fall - window_rise - gap)*1e12

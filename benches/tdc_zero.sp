@@ -171,9 +171,10 @@ while order lt 2
   end
   if next eq 5
     * Bracket the transition above the far gap
+    * The bracket is half a step wider than the step guess, which can fall short of a true step.
     let low_gap = far_gap
     let low_count = far_count
-    let high_gap = far_gap + step_guess
+    let high_gap = far_gap + 1.5*step_guess
   end
   if (stage eq 6) & ((high_gap - low_gap) le far_tolerance)
     let next = 7
