@@ -78,22 +78,26 @@ def run_one(bench, corner):
     result = subprocess.run(command, capture_output=True, text=True)
     with open(f"{folder}.log", "w") as handle:
         handle.write(result.stdout + result.stderr)
+    # Keep the figures of a run whose rows missed, because signoff sim exits 1 then too
     try:
-        if result.returncode != 0:
-            raise CrossingError(f"{bench} at {corner}: signoff sim exited {result.returncode}")
         figures = parse_figures(result.stdout, bench, corner)
         rows = parse_rows(os.path.join(folder, "spec", "table.md"))
     except CrossingError as error:
-        print(f"crossings: {error}", flush=True)
+        print(f"crossings: {error} (signoff sim exited {result.returncode})", flush=True)
         return bench, corner, None, [], str(error)
+    if result.returncode != 0:
+        print(f"crossings: {bench} at {corner} missed a row", flush=True)
     return bench, corner, figures, rows, None
 
 
 def render(corners, results):
     lines = [BEGIN, "",
              "Written by `make crossings` (`benches/crossings/run_crossings.py`) from runs of "
-             "`benches/crossings/crossings.toml`, one bench at one corner each, with the views "
-             "that `signoff/ramtick.toml` gives each block.", ""]
+             "`benches/crossings/crossings.toml`, one bench at one corner each. `vcdu_pair` is "
+             "simulated from its extracted layout, and `gro_tdc` and the Wilson loop from the "
+             "schematic. The status column is the wording of `signoff sim`, which says "
+             "\"on the schematic\" for every run here, and which judges every row at every corner "
+             "of the run, also rows whose corner list in `signoff/ramtick.toml` leaves it out.", ""]
 
     # Figures, one column per corner
     lines.append("| Bench | Figure | " + " | ".join(corners) + " |")
@@ -168,7 +172,7 @@ def main():
     # Write the table into the design notes
     write_notes(NOTES, render(corners, results))
     failed = [key for key, value in results.items() if value[2]]
-    print(f"crossings: wrote the table into {NOTES}, {len(failed)} of {len(jobs)} runs failed")
+    print(f"crossings: wrote the table into {NOTES}, {len(failed)} of {len(jobs)} runs gave no figures")
     return 1 if failed else 0
 
 

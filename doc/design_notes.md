@@ -20,7 +20,7 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 **Stage at 85 ps with output-side window switches.** The first ring put each main inverter's window switch in series between the transistor and the output, as wide as the main device, so that no node is shared between stages. The loaded stage came to 85.1 ps at ss_cold and 86.3 ps at ss_hot (`ring_stage`), against 58 ps. The same stage with the switches shorted was 41 ps. Wider or narrower switches, other P/N ratios and halved main devices were all slower, because a switch next to the output adds its drain to the output load. The switches were moved to the rail side, one private pair per inverter at twice the main width, so that their drains load only the private node and the device driven by the ring sits next to the output. The stage is now 51.0 ps at ss_cold, 50.6 ps at ss_hot, 32.6 ps at tt, 22.5 ps at ff_cold and 23.8 ps at ff_hot (`ring_stage`, schematic). Three times the main width gave 46.0 ps at ss_cold but left only 20.3 ps at ff_cold and upset the start-stop balance, so twice was kept.
 
-**A frozen stage bumped by its private switch node.** With rail-side switches, a device that turns on while the window is closed shares the charge of its private node with its output. The bump is a fraction of the supply set by the two capacitances, and the cross-coupled keeper restores it. The full-size main devices were kept, because their larger output charge holds a frozen stage more firmly. `ring_freeze` at ff_hot reads every stop the same 0.8 ns and 4.3 ns after it.
+**A frozen stage bumped by its private switch node.** With rail-side switches, a device that turns on while the window is closed shares the charge of its private node with its output. The bump is a fraction of the supply set by the two capacitances, and the cross-coupled keeper restores it. The full-size main devices were kept, because their larger output charge holds a frozen stage more firmly. `ring_freeze` at ff_hot reads every stop the same 0.5 ns and 4 ns after the window closes.
 
 **Window opened 60 ps too long, then short pulses were lost.** In the first XOR-based front end the stop edge passed one more gate than the start edge. Forming the window at the final NAND and NOR drivers from a start step and a stop step balanced the two paths, and windows near 60 ps now pass.
 
@@ -43,6 +43,12 @@ Each entry is a failure met while the design was built, with its cause and the f
 **Late core edges read as `over`.** With `done` raised only after the window has closed, `over_range` steps `vinp` from 0.35 V in 20 mV steps with `vinn` at 0.25 V. At ss_cold the codes run 11, 14 and 17, and from 0.41 V, where the core fires about 4.0 ns after the clock, every conversion is flagged with code 127. At ss_hot they run 11, 13 and 16 with the same limit, and at tt they run from 13 to 51 in steps of 2 to 5 codes, flagged from 0.59 V. No conversion is bad at any of the three corners (`over_range`, schematic). The run takes 7.5 minutes at tt and 6 at the slow corners.
 
 **A stage caught mid-swing regenerates slowly at ss_hot.** The first `tdc_zero` run at ss_hot failed its own settled check. For a gap 0.3 ps past a count transition the last tap crossing came 547 ps after the window closed, and for 10 ps past it 275 ps (scratch runs). The bench now reads the taps 1.4 ns after the second edge and excuses runs within a quarter step of a transition from the check.
+
+**`ring_freeze` read too early at the crossings.** At the crossing corners (`make crossings`) the bench first reported 18 bad reads at ff, 1.08 V, 100 C, and 2 at ss, 1.32 V, 0 C and at ff, 1.08 V, 0 C with the largest MIM. The bench read the taps a fixed 0.8 ns after the stop edge and checked the flags 1.5 ns after `ring_rst` rose, both set for ff_hot. At ff, 1.08 V every stop failed the flag check, because the replica and the `done` delay took about 1.5 ns to follow `ring_rst`, where the clock-low phase gives them 5 ns. The other bad reads came from a first read taken while a stage caught mid-swing was still settling, because the stop path with T0 takes longer there than at ff_hot. The bench now reads the taps 0.5 ns after the window closes, which is the settling time the conversion timing allows, and checks that the flags are clear just before the next start. All stops then read clean at both ff crossings and at ff_hot.
+
+**A stage caught mid-swing at ss, 1.32 V, 0 C.** One of the 18 stops of `ring_freeze` at that crossing leaves a stage in mid-swing, whose tap crosses half the supply only 0.93 ns after the window closed (scratch run). A read 0.5 ns after the window closes then gives one phase less than the read 4 ns later. The logic takes its laps from the counter away from the wavefront, so such a read is off by one phase and never by a lap, as a stage caught mid-swing allows. This is not mended. It stands in `signoff/pending`.
+
+**`tdc_zero` missed its far transition at ff, 1.08 V, 0 C.** The search bracketed the transition above the far gap by one step guess, 32.3 ps from the coarse counts, where the true step there is 33.2 ps, and the bracket held no transition. The bracket is now one and a half step guesses wide.
 
 **Latency from a core edge to the window.** The start path takes about 190 ps at ff_hot and 400 ps at ss_cold. The stop path, T0 included, takes 287 ps at ff_hot and 633 ps at ss_cold, so a core edge at 3.6 ns freezes the ring by 4.23 ns at ss_cold, and `done` rises by 4.66 ns (scratch runs on `gro_tdc` with kit-buffered edges, gap 200 ps).
 
@@ -163,3 +169,96 @@ Every estimated wire load inside the block came out of the schematic (`Cclk_wire
 G on the extracted pair is 4 to 6 % below the schematic's at every corner, although the ramp node gained 8.5 fF of wire. The extracted devices carry `pre_layout=0`, which takes the model's own allowance for layout parasitics out of the gate overlap and charge lengths. With `pre_layout=1` set on every device of the same extracted netlist, G was 5.46 ps/mV at ss_cold and 4.64 ps/mV at tt (scratch runs), 1.5 % and 1.2 % above the schematic. The time gain at ss_hot is 5.03 ps/mV against the project's 5.7 ps/mV row, so no ramp current trim is needed. `ramp_current` at ss_cold gives 55.56 uA with a 0.27 % change from 0 to 0.40 V, and `signoff run signoff/vcdu_pair.toml` gives 0.05 to 0.27 % over its three corners and ends in `SIGNOFF PASS`, with its planted layout fault caught by LVS.
 
 With mismatch, on the extracted pair (`--samples 40 -j 2`), `vcdu_offset` at ss_cold gives an offset sigma of 5.79 mV (samples from -9.5 to +16.5 mV), against 5.29 mV on the schematic, and 0.21 mV inside the 6 mV limit. The extracted netlist has one instance for each drawn finger, so its samples are other draws than the schematic's. Two samples, at 14.6 and 16.5 mV, carry much of the sigma, and the other 38 give 4.60 mV. G at ss_cold is also 4.5 % lower than on the schematic, which raises the input-referred share of every delay mismatch by about as much. `vcdu_window` keeps both edges inside the clock-high phase in all 40 samples at ss_cold (latest edge 3.27 to 3.37 ns after the clock) and at ss_hot (3.33 to 3.42 ns).
+
+## Crossings
+
+<!-- crossings begin -->
+
+Written by `make crossings` (`benches/crossings/run_crossings.py`) from runs of `benches/crossings/crossings.toml`, one bench at one corner each. `vcdu_pair` is simulated from its extracted layout, and `gro_tdc` and the Wilson loop from the schematic. The status column is the wording of `signoff sim`, which says "on the schematic" for every run here, and which judges every row at every corner of the run, also rows whose corner list in `signoff/ramtick.toml` leaves it out.
+
+| Bench | Figure | ss_1v32_cold | ff_1v08_hot | ff_1v08_cold_cap_wcs | tt_cap_bcs | tt_cap_wcs |
+|---|---|---|---|---|---|---|
+| `vcdu_gain` | gain_ps_per_mv | 4.655 | 4.099 | 4.753 | 4.016 | 4.681 |
+| `vcdu_gain` | linearity_pct | 0.1233 | 0.3225 | 0.1592 | 0.1887 | 0.1437 |
+| `vcdu_gain` | gain_deviation_pct | -6.904 | -18.01 | -4.948 | -19.68 | -6.377 |
+| `vcdu_gain` | core_slope_spread_pct | 6.065 | 7.859 | 4.462 | 6.817 | 5.637 |
+| `ramp_current` | current_ua | 57.49 | 57.31 | 57.23 | 57.33 | 57.33 |
+| `ramp_current` | deviation_pct | 0.04535 | 0.1089 | 0.0999 | 0.06074 | 0.06074 |
+| `wilson_loop` | loop_unity_hz | 4.862e+07 | 3.839e+07 | 4.528e+07 | 4.452e+07 | 4.452e+07 |
+| `wilson_loop` | loop_unity_phase_deg | -102.9 | -101.4 | -102.2 | -102.3 | -102.3 |
+| `wilson_loop` | dc_gain_db | 35.74 | 34.22 | 33.97 | 34.93 | 34.93 |
+| `wilson_loop` | phase_margin_deg | 77.13 | 78.58 | 77.84 | 77.69 | 77.69 |
+| `ring_stage` | period_ps | 502.9 | 528.1 | 526.5 | 521.7 | 521.7 |
+| `ring_stage` | stage_ps | 31.43 | 33.01 | 32.91 | 32.6 | 32.6 |
+| `ring_freeze` | bad_reads | 1 | 0 | 0 | 0 | 0 |
+| `tdc_zero` | rho_outn_first | 0.1247 | -0.1083 | -0.0775 | 0.0341 | 0.0341 |
+| `tdc_zero` | rho_outp_first | 0.1247 | -0.1083 | -0.0775 | 0.0341 | 0.0341 |
+| `tdc_zero` | rho_worst | 0.1247 | -0.1083 | -0.0775 | 0.0341 | 0.0341 |
+| `tdc_zero` | code_0_width | 0.8753 | 1.108 | 1.077 | 0.9659 | 0.9659 |
+| `tdc_zero` | code_minus_1_width | 0.8753 | 1.108 | 1.077 | 0.9659 | 0.9659 |
+| `tdc_zero` | step_ps | 31.67 | 33.37 | 33.21 | 32.88 | 32.88 |
+
+| Row | Limit | Corner | Value | Status |
+|---|---|---|---|---|
+| differential time gain over a ±200 mV input, on extracted transistors | at least 2.5, at most 6 | ss_1v32_cold | 4.6548 ps/mV | met on the schematic |
+| delay linearity error over ±200 mV, on extracted transistors | at most 1.5 | ss_1v32_cold | 0.1233 % of span | met on the schematic |
+| time gain against the datasheet's nominal value, at every corner | at least -15, at most 15 | ss_1v32_cold | -6.904 % | met on the schematic (stretch) |
+| largest deviation of either core's delay slope over 20 mV from its mean slope over 0.15 to 0.35 V | at most 15 | ss_1v32_cold | 6.065 % | met on the schematic |
+| differential time gain on the extracted pair, held below the limit by a margin for the ramp node's wire | at most 5.7 | ss_1v32_cold | 4.6548 ps/mV | met on the schematic |
+| differential time gain over a ±200 mV input, on extracted transistors | at least 2.5, at most 6 | ff_1v08_hot | 4.0993 ps/mV | met on the schematic |
+| delay linearity error over ±200 mV, on extracted transistors | at most 1.5 | ff_1v08_hot | 0.3225 % of span | met on the schematic |
+| time gain against the datasheet's nominal value, at every corner | at least -15, at most 15 | ff_1v08_hot | -18.013 % | missed on the schematic (stretch) |
+| largest deviation of either core's delay slope over 20 mV from its mean slope over 0.15 to 0.35 V | at most 15 | ff_1v08_hot | 7.859 % | met on the schematic |
+| differential time gain on the extracted pair, held below the limit by a margin for the ramp node's wire | at most 5.7 | ff_1v08_hot | 4.0993 ps/mV | met on the schematic |
+| differential time gain over a ±200 mV input, on extracted transistors | at least 2.5, at most 6 | ff_1v08_cold_cap_wcs | 4.7526 ps/mV | met on the schematic |
+| delay linearity error over ±200 mV, on extracted transistors | at most 1.5 | ff_1v08_cold_cap_wcs | 0.1592 % of span | met on the schematic |
+| time gain against the datasheet's nominal value, at every corner | at least -15, at most 15 | ff_1v08_cold_cap_wcs | -4.948 % | met on the schematic (stretch) |
+| largest deviation of either core's delay slope over 20 mV from its mean slope over 0.15 to 0.35 V | at most 15 | ff_1v08_cold_cap_wcs | 4.462 % | met on the schematic |
+| differential time gain on the extracted pair, held below the limit by a margin for the ramp node's wire | at most 5.7 | ff_1v08_cold_cap_wcs | 4.7526 ps/mV | met on the schematic |
+| differential time gain over a ±200 mV input, on extracted transistors | at least 2.5, at most 6 | tt_cap_bcs | 4.0159 ps/mV | met on the schematic |
+| delay linearity error over ±200 mV, on extracted transistors | at most 1.5 | tt_cap_bcs | 0.1887 % of span | met on the schematic |
+| time gain against the datasheet's nominal value, at every corner | at least -15, at most 15 | tt_cap_bcs | -19.682 % | missed on the schematic (stretch) |
+| largest deviation of either core's delay slope over 20 mV from its mean slope over 0.15 to 0.35 V | at most 15 | tt_cap_bcs | 6.817 % | met on the schematic |
+| differential time gain on the extracted pair, held below the limit by a margin for the ramp node's wire | at most 5.7 | tt_cap_bcs | 4.0159 ps/mV | met on the schematic |
+| differential time gain over a ±200 mV input, on extracted transistors | at least 2.5, at most 6 | tt_cap_wcs | 4.6811 ps/mV | met on the schematic |
+| delay linearity error over ±200 mV, on extracted transistors | at most 1.5 | tt_cap_wcs | 0.1437 % of span | met on the schematic |
+| time gain against the datasheet's nominal value, at every corner | at least -15, at most 15 | tt_cap_wcs | -6.377 % | met on the schematic (stretch) |
+| largest deviation of either core's delay slope over 20 mV from its mean slope over 0.15 to 0.35 V | at most 15 | tt_cap_wcs | 5.637 % | met on the schematic |
+| differential time gain on the extracted pair, held below the limit by a margin for the ramp node's wire | at most 5.7 | tt_cap_wcs | 4.6811 ps/mV | met on the schematic |
+| ramp current from 0 to 0.40 V on the ramp node, against its value at 0 V | at most 1 | ss_1v32_cold | 0.04535 % | met on the schematic |
+| ramp current from 0 to 0.40 V on the ramp node, against its value at 0 V | at most 1 | ff_1v08_hot | 0.10893 % | met on the schematic |
+| ramp current from 0 to 0.40 V on the ramp node, against its value at 0 V | at most 1 | ff_1v08_cold_cap_wcs | 0.099898 % | met on the schematic |
+| ramp current from 0 to 0.40 V on the ramp node, against its value at 0 V | at most 1 | tt_cap_bcs | 0.060742 % | met on the schematic |
+| ramp current from 0 to 0.40 V on the ramp node, against its value at 0 V | at most 1 | tt_cap_wcs | 0.060742 % | met on the schematic |
+| phase margin of the Wilson source's feedback loop | at least 45 | ss_1v32_cold | 77.129 degrees | met |
+| phase margin of the Wilson source's feedback loop | at least 45 | ff_1v08_hot | 78.58 degrees | met |
+| phase margin of the Wilson source's feedback loop | at least 45 | ff_1v08_cold_cap_wcs | 77.842 degrees | met |
+| phase margin of the Wilson source's feedback loop | at least 45 | tt_cap_bcs | 77.694 degrees | met |
+| phase margin of the Wilson source's feedback loop | at least 45 | tt_cap_wcs | 77.694 degrees | met |
+| loaded ring stage delay, full ring with taps, keepers, reset and window switches | at most 58 | ss_1v32_cold | 31.434 ps | met on the schematic |
+| loaded ring stage delay at the fast corners | at least 18 | ss_1v32_cold | 31.434 ps | met on the schematic |
+| loaded ring stage delay, full ring with taps, keepers, reset and window switches | at most 58 | ff_1v08_hot | 33.007 ps | met on the schematic |
+| loaded ring stage delay at the fast corners | at least 18 | ff_1v08_hot | 33.007 ps | met on the schematic |
+| loaded ring stage delay, full ring with taps, keepers, reset and window switches | at most 58 | ff_1v08_cold_cap_wcs | 32.909 ps | met on the schematic |
+| loaded ring stage delay at the fast corners | at least 18 | ff_1v08_cold_cap_wcs | 32.909 ps | met on the schematic |
+| loaded ring stage delay, full ring with taps, keepers, reset and window switches | at most 58 | tt_cap_bcs | 32.604 ps | met on the schematic |
+| loaded ring stage delay at the fast corners | at least 18 | tt_cap_bcs | 32.604 ps | met on the schematic |
+| loaded ring stage delay, full ring with taps, keepers, reset and window switches | at most 58 | tt_cap_wcs | 32.604 ps | met on the schematic |
+| loaded ring stage delay at the fast corners | at least 18 | tt_cap_wcs | 32.604 ps | met on the schematic |
+| stops, one per phase of a lap, whose taps read 4 ns later are not the frozen phase | at most 0 | ss_1v32_cold | 1 | missed on the schematic |
+| stops, one per phase of a lap, whose taps read 4 ns later are not the frozen phase | at most 0 | ff_1v08_hot | 0 | met on the schematic |
+| stops, one per phase of a lap, whose taps read 4 ns later are not the frozen phase | at most 0 | ff_1v08_cold_cap_wcs | 0 | met on the schematic |
+| stops, one per phase of a lap, whose taps read 4 ns later are not the frozen phase | at most 0 | tt_cap_bcs | 0 | met on the schematic |
+| stops, one per phase of a lap, whose taps read 4 ns later are not the frozen phase | at most 0 | tt_cap_wcs | 0 | met on the schematic |
+| residual zero offset after the logic removes its whole phases, worst of both orders; codes 0 and -1 are 1 - rho steps wide | at least -0.25, at most 0.25 | ss_1v32_cold | 0.1247 steps | met on the schematic |
+| residual zero offset at the slow corners, worst of both orders | at least -0.15, at most 0.15 | ss_1v32_cold | 0.1247 steps | met on the schematic |
+| residual zero offset after the logic removes its whole phases, worst of both orders; codes 0 and -1 are 1 - rho steps wide | at least -0.25, at most 0.25 | ff_1v08_hot | -0.1083 steps | met on the schematic |
+| residual zero offset at the slow corners, worst of both orders | at least -0.15, at most 0.15 | ff_1v08_hot | -0.1083 steps | met on the schematic |
+| residual zero offset after the logic removes its whole phases, worst of both orders; codes 0 and -1 are 1 - rho steps wide | at least -0.25, at most 0.25 | ff_1v08_cold_cap_wcs | -0.0775 steps | met on the schematic |
+| residual zero offset at the slow corners, worst of both orders | at least -0.15, at most 0.15 | ff_1v08_cold_cap_wcs | -0.0775 steps | met on the schematic |
+| residual zero offset after the logic removes its whole phases, worst of both orders; codes 0 and -1 are 1 - rho steps wide | at least -0.25, at most 0.25 | tt_cap_bcs | 0.0341 steps | met on the schematic |
+| residual zero offset at the slow corners, worst of both orders | at least -0.15, at most 0.15 | tt_cap_bcs | 0.0341 steps | met on the schematic |
+| residual zero offset after the logic removes its whole phases, worst of both orders; codes 0 and -1 are 1 - rho steps wide | at least -0.25, at most 0.25 | tt_cap_wcs | 0.0341 steps | met on the schematic |
+| residual zero offset at the slow corners, worst of both orders | at least -0.15, at most 0.15 | tt_cap_wcs | 0.0341 steps | met on the schematic |
+
+<!-- crossings end -->
