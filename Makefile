@@ -52,8 +52,8 @@ test: logic logic-test
 # Convert the full-scale ramp at tt on transistors and print the codes
 RAMP_RUN := build/signoff/ramtick.sim.adc_ramp/spec/adc_ramp/tt
 
-ramp: logic
-	@echo "ramp: 128 conversions at tt, about 30 minutes"
+ramp: logic layout
+	@echo "ramp: 128 conversions at tt, about 10 minutes"
 	signoff sim signoff/ramtick.toml adc_ramp --corner tt --samples 0
 	@echo "ramp: input (V), code, over, valid"
 	@cat $(RAMP_RUN)/adc_ramp_codes.txt
@@ -61,14 +61,21 @@ ramp: logic
 # Draw the VCDU pair from its script
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
+# The kit's PCell library writes a preprocessed module to the temporary folder
+# under a fixed name and deletes it, so two drawings at once (the faults are
+# built in parallel) race for that file: each run gets a folder of its own.
+LAYOUT_TMP := build/layout/tmp
+
 layout:
 	@echo "layout: drawing build/layout/vcdu_pair.gds"
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/vcdu_pair.py
+	mkdir -p $(LAYOUT_TMP)
+	TMPDIR=$(abspath $(LAYOUT_TMP)) KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/vcdu_pair.py
 
 # Redraw the layout picture in doc/ from the GDS
 layout-plot: layout
 	@echo "layout-plot: writing doc/vcdu_pair_layout.png"
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/plot.py
+	mkdir -p $(LAYOUT_TMP)
+	TMPDIR=$(abspath $(LAYOUT_TMP)) KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/plot.py
 
 # Run each block's shortest bench once at the crossing corners, outside CI
 # The table goes into doc/design_notes.md, failures too.

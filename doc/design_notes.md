@@ -151,6 +151,8 @@ The wall time of the ramp fell from 886 to 553 s at tt and from 862 to 555 s at 
 
 **A long tail does not fit the amplifier.** The tail fault first made the tail and its diode 4 um long. At a 4.38 um finger pitch the eleven tail fingers are 48.5 um wide against the 21 um amplifier, and the overlapping drawing cannot be extracted. The fault therefore narrows the fingers instead. With 2 um fingers, which give the W/L of the 4 um long tail, the extracted pair spread by 13.6 % at ss_cold, 8.0 % at ss_hot and 14.4 % at ss_cold_cap_bcs (scratch `vcdu_gain` runs), inside the 15 % row, while the 4 um long tail spread by 19.2 % at ss_cold and 23.7 % at ss_cold_cap_bcs on the schematic (scratch runs). `amplifier_tail_narrow` draws 1 um fingers, and `core_slope_flat` then reads 20.3 % at ss_cold_cap_bcs, with two of its three corners above 15 % (`signoff run signoff/ramtick.toml --only faults`).
 
+**Two drawings at once fail in the kit's PCell library.** The first CI run on a fresh machine failed its faults check: `wilson_gate_to_drain` could not be built, because klayout stopped with `FileNotFoundError` on `/tmp/via_stack_code_pre.py`. The kit's PCell library writes each preprocessed PCell module to the temporary folder under a fixed name, loads it and deletes it, and the two circuit faults are drawn in parallel, so one drawing deleted the other's file. Six drawings started together failed 2 times in 18 (three rounds here) with the shared folder, and 0 times in 30 (five rounds) with a folder of their own. `make layout` and `make layout-plot` now set `TMPDIR` to `build/layout/tmp` of their own tree.
+
 **Ramp node wire.** The extracted ramp node carries 8.5 fF of wire capacitance in each core (`signoff extract`, capacitance only), against 9.0 fF in the first layout, and the two cores' ramp nodes agree within 0.01 fF. The ramp now runs straight along its metal2 track from the switches to the input pair's ramp bar. Of the 8.5 fF, 4.1 fF is to `vss`, 1.2 fF to `vdd` and 1.1 fF to the Wilson output, whose track runs beside the ramp's in row A. The time gain budget allows 10 fF.
 
 Every estimated wire load inside the block came out of the schematic (`Cclk_wire`, `Cclkb_wire`, `Cramp_wire`, `Cout_wire`). The wires from the pair to the TDC stay as estimates of 10 fF each on `outp`, `outn` and `clk_int` in `circuit/ramtick.spice`, and the benches that load the pair alone with its next stage (`vcdu_gain`, `vcdu_offset`, `vcdu_window`, `ramp_current`) carry the same three capacitors.
