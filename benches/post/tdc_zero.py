@@ -9,7 +9,7 @@ import re
 import sys
 from pathlib import Path
 
-from code_records import InputError, parse_integer, parse_number, record_path
+from code_records import InputError, data_lines, parse_integer, parse_number, record_path
 
 FILE_NAME = "tdc_zero_runs.txt"
 LOGIC = Path(__file__).resolve().parents[2] / "rtl" / "ramtick_logic.sv"
@@ -45,34 +45,25 @@ def ring_count(levels, crossings):
 
 def read_runs(path):
     runs = []
-    with open(path) as lines:
-        for line_number, line in enumerate(lines, 1):
-            text = line.strip()
-            if not text or text.startswith("#"):
-                continue
-            fields = text.split()
-            if len(fields) != FIELDS:
-                raise InputError(f"line {line_number}: expected {FIELDS} fields, found {len(fields)}")
+    for line_number, fields in data_lines(path, FIELDS):
+        order = parse_integer(fields[0], "order", line_number)
+        gap = parse_number(fields[1], "gap", line_number)
+        count = parse_integer(fields[2], "count", line_number)
+        crossings = parse_integer(fields[3], "crossings", line_number)
+        flags = [parse_integer(token, "level", line_number) for token in fields[4:]]
+        if order not in ORDERS:
+            raise InputError(f"line {line_number}: order must be 0 or 1")
+        if gap < 0 or crossings < 0:
+            raise InputError(f"line {line_number}: gap and crossings must not be negative")
+        if any(flag not in (0, 1) for flag in flags):
+            raise InputError(f"line {line_number}: settled and tap levels must be 0 or 1")
 
-            # Check each field
-            order = parse_integer(fields[0], "order", line_number)
-            gap = parse_number(fields[1], "gap", line_number)
-            count = parse_integer(fields[2], "count", line_number)
-            crossings = parse_integer(fields[3], "crossings", line_number)
-            flags = [parse_integer(token, "level", line_number) for token in fields[4:]]
-            if order not in ORDERS:
-                raise InputError(f"line {line_number}: order must be 0 or 1")
-            if gap < 0 or crossings < 0:
-                raise InputError(f"line {line_number}: gap and crossings must not be negative")
-            if any(flag not in (0, 1) for flag in flags):
-                raise InputError(f"line {line_number}: settled and tap levels must be 0 or 1")
-
-            # Recount the steps from the taps
-            settled, levels = flags[0], flags[1:]
-            if ring_count(levels, crossings) != count:
-                raise InputError(f"line {line_number}: count {count} does not follow from the taps "
-                                 f"({ring_count(levels, crossings)})")
-            runs.append((order, gap, count, settled, line_number))
+        # Recount the steps from the taps
+        settled, levels = flags[0], flags[1:]
+        if ring_count(levels, crossings) != count:
+            raise InputError(f"line {line_number}: count {count} does not follow from the taps "
+                             f"({ring_count(levels, crossings)})")
+        runs.append((order, gap, count, settled, line_number))
     return runs
 
 
