@@ -39,6 +39,11 @@ save code_value over valid lowest input_diff vdd
 * ngspice cuts trtol from 7 to 1 wherever XSPICE devices are present, which doubles the ramp's
 * time points. The bridges and the logic here are digital, so the default suffices.
 set xtrtol=7
+
+* Integrate the ramp with the trapezoidal rule
+* Gear's damping delays the ring's edges, so at reltol 1e-4 it put 4 of 29 conversions one code off
+* a run at reltol 1e-5, and the trapezoidal rule 1 of 29, with a quarter fewer time points.
+option method=trap
 tran 0.5n 1310n
 
 * Read every conversion one period after it started

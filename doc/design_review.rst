@@ -161,7 +161,7 @@ The first build was read as netlists, benches and sign-off results, and the revi
    * - 18
      - The whole sign-off took 20 to 40 minutes on 8 cores and each corner's ramp 14 to 30 minutes (102,243 accepted time points at tt), before extraction, the model and the flow were added.
      - major
-     - ngspice cuts its truncation tolerance from 7 to 1 wherever an XSPICE device is present. The whole-circuit decks restore the default, which cut the ramp's accepted time points by 48.6 % and its iterations by 40.6 % at tt with the same 54 codes and no conversion more than one code away.
+     - ngspice cuts its truncation tolerance from 7 to 1 wherever an XSPICE device is present. The whole-circuit decks restore the default, which cut the ramp's accepted time points by 48.6 % and its iterations by 40.6 % at tt on the schematic with the same 54 codes and no conversion more than one code away. The drawn pair and the TDC repairs raised the cost again, and the ramp deck now integrates with the trapezoidal rule, which came nearer than Gear to a run at ten times the tolerance: on the extracted pair the ramp at tt takes 47,205 accepted time points and 257,399 iterations, 53.8 % and 44.5 % below the first build, with 54 codes and 6 conversions one code away from Gear (design notes, "Whole-circuit benches").
      - ``rusage`` counts at the end of the ramp's log; the README's benchmark
    * - 19
      - G was 5.48 ps/mV at ss_hot on the schematic, 8.7 % inside the 6 ps/mV limit, and extraction adds wire to the ramp node at about 4 % for every 10 fF.

@@ -112,6 +112,17 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 The wall time of the ramp fell from 886 to 553 s at tt and from 862 to 555 s at ss_cold on this machine, with other runs beside it.
 
+**Ramp cost back up with the drawn pair and the TDC repairs.** The runs above were made on the schematic before the replica start, the `done` delay and the drawn pair came in. In the first CI run with all three (`.ci/run` on a clean clone of commit 7eb05fe), the ramp at tt took 64378 accepted time points, 28446 rejected and 341711 iterations, and at ss_cold 67455, 32158 and 368723, which is only 26 % fewer iterations than the first build at tt. The extracted pair has one device for each drawn finger and 258 wire capacitors, and the TDC gained eleven switching stages. In a 29-conversion cut of the ramp at tt (scratch runs), `vntol=1e-5` and `abstol=1e-10` changed the iterations by less than 2 %, `reltol=2e-4` cut them by 19 %, and the trapezoidal rule by 26 %. Against a run at `reltol=1e-5`, Gear at `reltol=1e-4` put 4 of 29 conversions one code off and the trapezoidal rule 1, because Gear's damping delays the ring's edges. The ramp deck now integrates with the trapezoidal rule at `reltol=1e-4`; the other benches keep Gear.
+
+| Corner | Setting (extracted pair) | Accepted time points | Rejected time points | Iterations | Codes | Conversions one code away from Gear |
+|---|---|---|---|---|---|---|
+| tt | Gear, `xtrtol=7` (CI run of 7eb05fe) | 64378 | 28446 | 341711 | 54 | |
+| tt | trapezoidal, `xtrtol=7` | 47205 (-53.8 % against the first build) | 19009 | 257399 (-44.5 %) | 54 | 6 of 128 (2 up, 4 down), none further |
+| ss_cold | Gear, `xtrtol=7` (CI run of 7eb05fe) | 67455 | 32158 | 368723 | 40 | |
+| ss_cold | trapezoidal, `xtrtol=7` | 48415 (-50.8 %) | 20534 | 269830 (-39.3 %) | 40 | 6 of 128 (3 up, 3 down), none further |
+
+The trapezoidal runs are `signoff sim` of `adc_ramp` at one corner each, with `rusage all`; their ramps took 581 s at tt and 628 s at ss_cold of ngspice's analysis time, against 1051 s and 1149 s in the CI run with eight runs beside them.
+
 **Codes 0 and -1 are wide.** At tt, codes 0 and -1 each cover 6 of the 128 ramp conversions, where the other codes cover 2 or 3 (`adc_ramp`, tt). The shortest windows are lost in the TDC front end, as the scratch runs at ss_cold showed for gaps up to 120 ps. The window now closes a replica start-up after the second core edge, and codes 0 and -1 take three conversions each at tt (see "Zero offset centred by a replica start" and "Codes 0 and -1 in the ramp" under the ring oscillator TDC).
 
 ## Layout
