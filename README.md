@@ -14,40 +14,60 @@ Ramtick is a hard IP on IHP SG13G2 that measures a differential voltage 100 mill
                                                 └──────────────────────┘  ring_rst   └────────────────┘
 ```
 
-On each rising clock edge both cores start equal ramps on their MIM capacitors. A core's output rises when its ramp crosses its own input, so the time between the two output edges is proportional to `vinp - vinn`. The ring runs while exactly one core has fired and freezes when the second edge arrives. At the falling clock edge the logic reads the frozen ring phase, the lap count, the sign and whether both cores fired, and the code appears at the next rising edge. The magnitude is `16 * laps + phase` and the code is `sign ? ~magnitude : magnitude`, so codes 0 and -1 lie either side of zero.
+On each rising clock edge both cores start equal ramps on their MIM capacitors. A core's output rises when its ramp crosses its own input, so the time between the two output edges is proportional to `vinp - vinn`. The ring starts at the first core edge. The second core edge releases a replica of the ring's start-up, and the window closes a time T0 after that edge, so that even two nearly equal edges give a window several stages long and the start-up loss is the same in every window. At the falling clock edge the logic reads the frozen ring phase, the lap count, the sign and whether the ring froze in time (`done`). The count is `16 * laps + phase`; the logic removes the four phases that T0 adds and reads what lies below zero as zero, so the magnitude is `max(16 * laps + phase - 4, 0)`. A negative lap count, which only a missed counter edge can give, sets `over`. The code is `sign ? ~magnitude : magnitude` and appears at the next rising edge, so codes 0 and -1 lie either side of zero, each one step wide.
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `signoff run signoff/ramtick.toml` on 8 cores as `.ci/run` calls it, made on the schematic (no layout is extracted yet) with the circuits of this release. Its simulations took 36 minutes. Worst is the corner that comes nearest to the limit, over the five corners of the specification.
+Unless a row says otherwise, the figures come from one whole sign-off run, `signoff run signoff/ramtick.toml` on 8 cores, as `.ci/run` calls it on a clean clone of commit 6db8ac8 (2026-12-21). Every bench that uses `vcdu_pair` simulates the netlist extracted from its drawn layout (`build/layout/vcdu_pair.gds`, wire capacitance only), with the wires from the pair to the TDC as 10 fF estimates. `gro_tdc` is not drawn and is simulated from its schematic. The Wilson loop bench opens the loop inside `vcdu_core`, so it stays on the schematic. Worst is the corner that comes nearest to the limit, over the five corners of the specification and the project's sixth corner `ss_cold_cap_bcs` (slow transistors at 1.08 V and 0 C with the smallest MIM).
 
-| Row | Limit | Worst | Range over corners | Source |
+| Row | Limit | Worst | Range over corners | View | Bench |
+|---|---|---|---|---|---|
+| Differential time gain over ±200 mV | 2.5 to 6 ps/mV | 5.14 ps/mV (ss_cold) | 3.82 to 5.14 | extracted `vcdu_pair` | `vcdu_gain` |
+| Delay linearity error over ±200 mV | at most 1.5 % of span | 0.44 % (ss_cold_cap_bcs) | 0.14 to 0.44 | extracted `vcdu_pair` | `vcdu_gain` |
+| Input-referred offset sigma, no trim | at most 6 mV | 5.79 mV (ss_cold, 40 samples) | samples -9.5 to +16.5 mV | extracted `vcdu_pair` | `vcdu_offset` |
+| Samples with both edges inside the 5 ns clock-high phase | at least 39 of 40 | 40 of 40 (ss_cold and ss_hot) | latest edge 3.27 to 3.42 ns | extracted `vcdu_pair` | `vcdu_window` |
+| Wilson loop phase margin | at least 45 degrees | 77.7 degrees (tt) | 77.7 to 80.0 | schematic `vcdu_core` | `wilson_loop` |
+| Codes across the ±200 mV ramp, logic co-simulated | at least 32 | 36 (ss_cold_cap_bcs) | 36 to 68 | extracted `vcdu_pair`, schematic `gro_tdc` | `adc_ramp` |
+| Missing codes | 0 | 0 | 0 at every corner | extracted `vcdu_pair`, schematic `gro_tdc` | `adc_ramp` |
+| Code steps against the ramp | 0 at tt | 0 | 0 at every corner | extracted `vcdu_pair`, schematic `gro_tdc` | `adc_ramp` |
+| Supply power at 1.2 V, 27 C, tt | at most 1.2 mW | 0.807 mW | | extracted `vcdu_pair`, schematic `gro_tdc` | `power` |
+| ENOB near Nyquist at the slow corners | at least 4.5 bits | not measured, the model is not built yet | | | |
+| Model time gain against the transistors | within 5 % | not measured, the model is not built yet | | | |
+| Logic bench, reset, route and slack rows | | not measured, the bench around the model and the flow are not built yet | | | |
+| Time gain within ±15 % of 5.0 ps/mV (stretch) | ±15 % | -23.6 % (ff_cold), missed | -23.6 to +2.8 | extracted `vcdu_pair` | `vcdu_gain` |
+
+The project adds rows of its own where a budget or a repair needs watching.
+
+| Row | Limit | Worst | Range | View | Bench |
+|---|---|---|---|---|---|
+| Each core's delay slope against its mean, 0.15 to 0.35 V (ss_cold, ss_hot, ss_cold_cap_bcs) | within ±15 % | 6.1 % (ss_cold) | 4.5 to 6.1 | extracted `vcdu_pair` | `vcdu_gain` |
+| Time gain at ss_hot | at most 5.7 ps/mV | 5.03 ps/mV | | extracted `vcdu_pair` | `vcdu_gain` |
+| Ramp current from 0 to 0.40 V on the ramp node (ss_cold) | at most 1 % | 0.27 % | | extracted `vcdu_pair` | `ramp_current` |
+| Loaded ring stage at the slow corners | at most 58 ps | 51.0 ps (ss_cold) | 50.6 to 51.0 | schematic `gro_tdc` | `ring_stage` |
+| Loaded ring stage at the fast corners | at least 18 ps | 22.4 ps (ff_cold) | 22.4 to 23.8 | schematic `gro_tdc` | `ring_stage` |
+| Frozen-ring reads at ff_hot, one stop per phase | 0 bad reads | 0 | | schematic `gro_tdc` | `ring_freeze` |
+| Residual TDC zero offset, both orders, every corner | within ±0.25 step | -0.066 step (ff_hot) | -0.066 to +0.034 | schematic `gro_tdc` | `tdc_zero` |
+| Residual TDC zero offset at ss_cold and ss_hot | within ±0.15 step | -0.042 step (ss_cold) | -0.042 to +0.012 | schematic `gro_tdc` | `tdc_zero` |
+| Code steps against the ramp, every corner | 0 | 0 | 0 at every corner | extracted `vcdu_pair`, schematic `gro_tdc` | `adc_ramp` |
+| Codes at ss_cold_cap_bcs | at least 35 | 36 | | extracted `vcdu_pair`, schematic `gro_tdc` | `adc_ramp` |
+| Conversions with one input stepped out of range that neither follow their sweep nor set `over` (tt, ss_cold, ss_hot) | 0 | 0 | 0 at all three | extracted `vcdu_pair`, schematic `gro_tdc` | `over_range` |
+
+The codes per corner are 54 at tt, 40 at ss_cold and ss_hot, 68 at ff_cold, 64 at ff_hot and 36 at ss_cold_cap_bcs. The residual zero offset ρ leaves codes 0 and -1 each `1 - ρ` steps wide, 0.97 to 1.07 steps over the corners. The power does not include the co-simulated logic.
+
+`signoff run signoff/vcdu_pair.toml` judges the drawn pair alone: zero DRC errors, an LVS match with the schematic, and its ramp current within 0.27 % from 0 to 0.40 V at tt, ss_cold and ff_hot on the extracted netlist. It ends in `SIGNOFF PASS`, with its planted layout fault caught by LVS. The two circuit faults of `signoff/ramtick.toml` are caught by `time_gain` and `core_slope_flat`.
+
+The same rows at the crossings of the specification's ranges (ss at 1.32 V and 0 C, ff at 1.08 V and 100 C, ff at 1.08 V and 0 C with the largest MIM, tt with the smallest and the largest MIM) are in the design notes, section "Crossings", from `make crossings`. All rows are met there except one frozen-ring read at ss, 1.32 V, 0 C, which `signoff/pending` lists, and the stretch row on the time gain's spread, missed at ff, 1.08 V, 100 C (-18.0 %) and at tt with the smallest MIM (-19.7 %) as it is at the fast corners.
+
+The real-number model, the logic's self-checking bench and flow, two of the planted faults and the datasheet are not built yet. `signoff/pending` lists them, with every row that waits for them, and the verdict of `signoff/ramtick.toml` is therefore `SIGNOFF OPEN`.
+
+### Run time
+
+The CI run above, `.ci/run` on a clean clone on a machine of 8 cores with an empty HOME, took 18 minutes 28 seconds of wall time and 125 core-minutes of user and system time (`/usr/bin/time -v`). The whole-circuit ramp is the longest bench. Its cost is counted in ngspice's own figures (`rusage all` at the end of `benches/adc_ramp.sp`), so that it does not depend on the machine:
+
+| Ramp at tt | Accepted time points | Rejected time points | Iterations | Codes |
 |---|---|---|---|---|
-| Differential time gain over ±200 mV | 2.5 to 6 ps/mV | 5.48 ps/mV (ss_hot) | 3.83 to 5.48 | schematic |
-| Delay linearity error over ±200 mV | at most 1.5 % of span | 1.11 % (ss_cold) | 0.36 to 1.11 | schematic |
-| Input-referred offset sigma, no trim | at most 6 mV | 4.63 mV (ss_cold, 40 samples) | | schematic |
-| Samples with both edges inside the 5 ns clock-high phase | at least 39 of 40 | 40 of 40 (ss_cold and ss_hot) | latest edge 3.38 to 3.54 ns | schematic |
-| Wilson loop phase margin | at least 45 degrees | 77.7 degrees (tt) | 77.7 to 80.0 | schematic |
-| Codes across the ±200 mV ramp, logic co-simulated | at least 32 | 42 (ss_cold) | 42 to 70 | schematic |
-| Missing codes | 0 | 0 | 0 at every corner | schematic |
-| Code steps against the ramp | 0 at tt | 0 | | schematic |
-| Supply power at 1.2 V, 27 C | at most 1.2 mW | 0.664 mW (tt) | | schematic |
-| ENOB near Nyquist at the slow corners | at least 4.5 bits | not measured, the model is not built yet | | |
-| Model time gain against the transistors | within 5 % | not measured, the model is not built yet | | |
-| Time gain within ±15 % of 5.0 ps/mV (stretch) | ±15 % | -23.4 % (ff_cold), missed | -23.4 to +9.7 | schematic |
-
-The project adds rows of its own where a budget needs watching.
-
-| Row | Limit | Worst | Range | Source |
-|---|---|---|---|---|
-| Ramp current from 0 to 0.40 V on the ramp node (ss_cold) | at most 1 % | 0.25 % | | schematic |
-| Loaded ring stage at the slow corners | at most 58 ps | 51.0 ps (ss_cold) | 50.6 to 51.0 | schematic |
-| Loaded ring stage at the fast corners | at least 18 ps | 22.4 ps (ff_cold) | 22.4 to 23.8 | schematic |
-| Frozen-ring reads at ff_hot, one stop per phase | 0 bad reads | 0 | | schematic |
-| Conversions with one input out of range not flagged as `over` (tt, ss_cold) | 0 | 0 | | schematic |
-
-The codes per corner are 54 at tt, 42 at ss_cold, 44 at ss_hot and 70 at ff_cold and ff_hot. The configuration also holds the rows at a sixth corner of its own, `ss_cold_cap_bcs`, which pairs slow transistors at 1.08 V and 0 C with the smallest MIM, where the time gain is lowest for the slow ring. The same run gave 4.68 ps/mV of time gain, 1.30 % linearity error, 77.7 degrees of phase margin and 38 codes with none missing there. At tt the ramp runs from code -27 to +26, and codes 0 and -1 are each about 2.5 times as wide as the others, because the shortest windows are lost in the TDC front end. The power does not include the co-simulated logic.
-
-The real-number model, the logic's flow, the layout of `vcdu_pair` and the datasheet are not built yet. `signoff/pending` lists them, with every row that waits for them, and the sign-off verdict is therefore `SIGNOFF OPEN`.
+| First build: schematic, Gear, `trtol` 1 (design notes, "Whole-circuit benches") | 102243 | 42577 | 464180 | 54 |
+| This release: extracted `vcdu_pair`, trapezoidal rule, `xtrtol=7` (CI run above) | 47205 (-53.8 %) | 19009 | 257399 (-44.5 %) | 54 |
 
 ## Operating conditions
 
@@ -59,7 +79,7 @@ The real-number model, the logic's flow, the layout of `vcdu_pair` and the datas
 | Bias | 10 uA into `ibias` |
 | Input | each input 0.15 to 0.35 V, common mode 0.25 V |
 | Full scale | ±200 mV differential |
-| Ramp capacitor | 180 fF `cap_cmim` (10.95 um square) in each core |
+| Ramp capacitor | `cap_cmim`, 11.2 um square, in each core: 190 fF typical by the kit's model (1.5 fF/um² and 0.04 fF/um), 10 % less at `cap bcs` |
 | Output | 8-bit two's complement `code`, `over`, `valid` |
 
 ## Ports
@@ -79,19 +99,19 @@ The real-number model, the logic's flow, the layout of `vcdu_pair` and the datas
 
 ## Circuit
 
-Every block is a hand-written SPICE subcircuit in `circuit/`, one block a file, with the reason for each size beside the device. Estimated wire loads are plain capacitors marked as estimates, and they will be removed when a block is drawn.
+Every block is a hand-written SPICE subcircuit in `circuit/`, one block a file, with the reason for each size beside the device. `vcdu_pair` is drawn (see Layout), and its extraction replaces its schematic in the benches. The wires from the pair to the TDC, and the wires inside `gro_tdc`, which is not drawn, are plain capacitors marked as estimates.
 
 | Block | File | Contents |
 |---|---|---|
 | `ramtick` | `ramtick.spice` | `vcdu_pair`, `gro_tdc` and the kit buffer that takes `ring_rst` from the logic |
-| `vcdu_pair` | `vcdu_pair.spice` | `clock_buffer`, `vcdu_bias` and two `vcdu_core`, placed as mirror images |
-| `vcdu_core` | `vcdu_core.spice` | Wilson source, transmission gate and dummy path, reset switch, ramp MIM, current-steering amplifier, latch, output inverter |
+| `vcdu_pair` | `vcdu_pair.spice`, drawn by `layout/vcdu_pair.py` | `clock_buffer`, `vcdu_bias` and two `vcdu_core`, placed as mirror images |
+| `vcdu_core` | `vcdu_core.spice` | Wilson source, transmission gate and dummy path, reset switch, ramp MIM, current-steering amplifier with an 88/1 um tail, latch, output inverter |
 | `vcdu_bias` | `vcdu_bias.spice` | NMOS input mirror, one reference current for each Wilson source, amplifier tail bias, raised gate voltage |
 | `clock_buffer` | `clock_buffer.spice` | inverter chain giving `clk_int` and `clkb_int` to both cores |
 | `gro_tdc` | `gro_tdc.spice` | `tdc_front`, eight `gro_stage`, sixteen tap buffers |
-| `tdc_front` | `tdc_front.spice` | window from the two core edges and `clk_int`, arbiter for `sign`, `done`, both held until `ring_rst` |
+| `tdc_front` | `tdc_front.spice` | start and stop steps from the two core edges, a replica of the ring's start-up that closes the window T0 after the second edge, switch drivers, arbiter for `sign`, `done` raised about 0.4 ns of ring-like delay after the window closes, both held until `ring_rst` |
 | `gro_stage` | `gro_stage.spice` | two clocked main inverters with private rail-side window switches, a minimum cross-coupled keeper on the real rails, reset devices |
-| `ramtick_logic` | `rtl/ramtick_logic.sv` | two Johnson lap counters (taps 0 and 4), phase decoder, code register, `over`, `valid`, `ring_rst` |
+| `ramtick_logic` | `rtl/ramtick_logic.sv` | two Johnson lap counters (taps 0 and 4), phase decoder, removal of the four zero phases with the clamp at zero, code register, `over`, `valid`, `ring_rst` |
 
 The Wilson source is the low-voltage form (B. A. Minch, "Low-Voltage Wilson Current Mirrors in CMOS", ISCAS 2007), in which the input node drives the mirror gates and the middle devices sit on the raised gate `vcasc`. The transmission gate is NMOS-dominant, so the Wilson output follows the ramp. This keeps the ramp current within 0.3 % from 0 to 0.40 V at 1.08 V, slow, 0 C, where a PMOS-dominant gate acting as a cascode does not fit. While the clock is low the Wilson current flows to ground through the dummy path, so the source node waits at the ramp's start voltage.
 
@@ -99,9 +119,15 @@ The ring's window switches sit on the rail side of each main inverter, one priva
 
 The lap counters are clocked from taps 0 and 4, which belong to different stages. The decoder takes the lap count from the counter whose stage is away from the frozen wavefront, so a tap that is read one way by a counter and the other way by the phase capture cannot add a lap.
 
+## Layout
+
+![vcdu_pair layout](doc/vcdu_pair_layout.png)
+
+`layout/vcdu_pair.py` draws `vcdu_pair` with klayout.db: it places the kit's PCells one at a time and draws every wire, via and label from written coordinates (`make layout`, into `build/layout/vcdu_pair.gds`; the GDS is not committed). `layout/plot.py` makes the picture above from the GDS (`make layout-plot`). The block is 133.3 by 35.7 um, 4759 um² by the sign-off's figure. Core p and core n are one cell placed twice, core p as the mirror image, with the clock buffer on the axis feeding both by mirror-image branches on metal3. The reference devices and the input mirror device share one interdigitated row with dummies along the bottom, under the two identical MIM capacitors. Each core's Wilson pair is one interdigitated row with dummies, each amplifier's input pair is in common centroid with dummies, and a substrate-tie guard ring surrounds each amplifier. The ramp node runs straight from the switches to the input pair and carries 8.5 fF of extracted wire in each core. Every port is labelled on metal in the top cell. The design notes, section "Layout", give each structure and each slip met while drawing.
+
 ## Using the project
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and the Icarus shim for `d_cosim`, Icarus Verilog 13, Python 3 with pytest, and `signoff`, the sign-off tool that judges every figure against the specification. Only the last line `SIGNOFF PASS` of `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and the Icarus shim for `d_cosim`, Icarus Verilog 13, klayout with its Python module, Python 3 with numpy and pytest, and `signoff`, the sign-off tool that the project needs to judge every figure against the specification (it runs magic and netgen for extraction, DRC and LVS). Only the last line `SIGNOFF PASS` of `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 To set up a fresh machine and pass the tests, run:
 
@@ -109,19 +135,21 @@ To set up a fresh machine and pass the tests, run:
 bash .ci/run
 ```
 
-It installs the packages it uses, builds the logic, runs `make test` (the logic testbench and the Python tests) and then the whole sign-off, and prints `signoff/pending`. To run the main job, the full-scale ramp at tt on transistors with the logic co-simulated, and print its codes, run:
+It installs the packages it uses, builds the logic, runs `make test` (the logic testbench and the Python tests), draws the layout, prints `signoff/pending` and runs both sign-off configurations. To set up a fresh machine and run the main job, the full-scale ramp at tt on the extracted pair with the logic co-simulated, and print its codes, run:
 
 ```
-make ramp
+bash .ci/ramp
 ```
 
-It takes about 30 minutes. `make test` alone takes under a minute. To run one bench at one corner while you work, use `signoff sim signoff/ramtick.toml BENCH --corner CORNER --samples 0`.
+The ramp takes about 15 minutes on its own (`make ramp` once the machine is set up). `make test` alone takes under a minute. To run one bench at one corner while you work, use `signoff sim signoff/ramtick.toml BENCH --corner CORNER --samples 0`. `make crossings` runs each block's shortest bench once at the crossing corners, from `benches/crossings/crossings.toml`, which CI does not run, and writes the table in the design notes, two runs at a time.
 
 | Folder | Contents |
 |---|---|
 | `circuit/` | SPICE subcircuits, one block a file |
+| `layout/` | the drawing script of `vcdu_pair` and the script of its picture |
 | `rtl/` | conversion logic and its `d_cosim` wrapper |
-| `benches/` | ngspice testbenches, their scripts in `post/`, the shared logic hookup in `common/` |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `benches/` | ngspice testbenches, their scripts in `post/`, the shared logic hookup in `common/`, the crossings' configuration and runner in `crossings/` |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | logic testbench, Python tests, their cases, planted faults |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes, layout picture |
+| `.ci/` | `run` (CI), `ramp` (main job), `setup` (packages and tool checks for both) |
