@@ -53,7 +53,7 @@ test: logic logic-test
 RAMP_RUN := build/signoff/ramtick.sim.adc_ramp/spec/adc_ramp/tt
 
 ramp: logic layout
-	@echo "ramp: 128 conversions at tt, about 15 minutes"
+	@echo "ramp: 128 conversions at tt, about 10 minutes alone"
 	signoff sim signoff/ramtick.toml adc_ramp --corner tt --samples 0
 	@echo "ramp: input (V), code, over, valid"
 	@cat $(RAMP_RUN)/adc_ramp_codes.txt

@@ -91,7 +91,7 @@ The CI run above, `.ci/run` on a clean clone on a machine of 8 cores with an emp
 | `clk` | in | 100 MHz clock |
 | `ibias` | in | 10 uA into the pin |
 | `code[7:0]` | out | two's complement, positive when `vinp` is above `vinn`, valid from the rising edge after the conversion |
-| `over` | out | input out of range, because a core did not fire or the magnitude exceeds 127, and the code is saturated |
+| `over` | out | input out of range, because a core did not fire, the ring did not freeze before the falling clock edge, the lap count is negative or the magnitude exceeds 127, and the code is saturated |
 | `valid` | out | high from the first whole conversion after reset |
 | `rst_n` | in | asynchronous reset of the logic, active low |
 
@@ -141,7 +141,7 @@ It installs the packages it uses, builds the logic, runs `make test` (the logic 
 bash .ci/ramp
 ```
 
-The ramp takes about 15 minutes on its own (`make ramp` once the machine is set up). `make test` alone takes under a minute. To run one bench at one corner while you work, use `signoff sim signoff/ramtick.toml BENCH --corner CORNER --samples 0`. `make crossings` runs each block's shortest bench once at the crossing corners, from `benches/crossings/crossings.toml`, which CI does not run, and writes the table in the design notes, two runs at a time.
+The ramp at tt took 581 s of ngspice's analysis time when run alone (design notes, "Whole-circuit benches"); `make ramp` runs it once the machine is set up. `make test` alone takes under a minute. To run one bench at one corner while you work, use `signoff sim signoff/ramtick.toml BENCH --corner CORNER --samples 0`. `make crossings` runs each block's shortest bench once at the crossing corners, from `benches/crossings/crossings.toml`, which CI does not run, and writes the table in the design notes, two runs at a time.
 
 | Folder | Contents |
 |---|---|
