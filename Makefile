@@ -65,17 +65,19 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # under a fixed name and deletes it, so two drawings at once (the faults are
 # built in parallel) race for that file: each run gets a folder of its own.
 LAYOUT_TMP := build/layout/tmp
+KLAYOUT_RUN := TMPDIR=$(abspath $(LAYOUT_TMP)) KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r
 
-layout:
+$(LAYOUT_TMP):
+	mkdir -p $@
+
+layout: | $(LAYOUT_TMP)
 	@echo "layout: drawing build/layout/vcdu_pair.gds"
-	mkdir -p $(LAYOUT_TMP)
-	TMPDIR=$(abspath $(LAYOUT_TMP)) KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/vcdu_pair.py
+	$(KLAYOUT_RUN) layout/vcdu_pair.py
 
 # Redraw the layout picture in doc/ from the GDS
 layout-plot: layout
 	@echo "layout-plot: writing doc/vcdu_pair_layout.png"
-	mkdir -p $(LAYOUT_TMP)
-	TMPDIR=$(abspath $(LAYOUT_TMP)) KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/plot.py
+	$(KLAYOUT_RUN) layout/plot.py
 
 # Run each block's shortest bench once at the crossing corners, outside CI
 # The table goes into doc/design_notes.md, failures too.
