@@ -1,7 +1,7 @@
 Ramtick whole-circuit ramp conversion
 .include ../circuit/ramtick.spice
 
-.param start=20n period=10n conversions=128
+.param start=30n period=10n conversions=128
 
 * Supply, bias and clock
 VDD vdd 0 {vdd}
@@ -9,7 +9,9 @@ VSS vss 0 0
 Ibias vdd ibias 10u
 Vclk clk_source 0 PULSE(0 {vdd} 0 50p 50p 4.95n {period})
 Rclk clk_source clk 50
-Vrst rst_n 0 PWL(0 0 12n 0 12.05n {vdd})
+* Release reset before the second clock edge, so that the synchronizer lets the first conversion
+* start at 30 ns
+Vrst rst_n 0 PWL(0 0 2n 0 2.05n {vdd})
 
 * Ramp from -200 to +200 mV in 128 conversions
 * The ramp is continuous. Conversion k, started at start + k * period, sees
@@ -44,14 +46,14 @@ set xtrtol=7
 * Gear's damping delays the ring's edges, so at reltol 1e-4 it put 4 of 29 conversions one code off
 * a run at reltol 1e-5, and the trapezoidal rule 1 of 29, with a quarter fewer time points.
 option method=trap
-tran 0.5n 1310n
+tran 0.5n 1320n
 
 * Read every conversion one period after it started
 linearize code_value over valid lowest input_diff vdd
 let supply = vdd[0]
 let k = 0
 while k < 128
-  let ts = 20n + k * 10n
+  let ts = 30n + k * 10n
   let ir = floor((ts + 1.8n) / 0.5n + 0.5)
   let io = floor((ts + 15n) / 0.5n + 0.5)
   let vd = input_diff[ir]

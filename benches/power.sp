@@ -1,7 +1,7 @@
 Ramtick supply power while converting
 .include ../circuit/ramtick.spice
 
-.param start=20n period=10n conversions=16
+.param start=30n period=10n conversions=16
 
 * Supply, bias and clock
 VDD vdd 0 {vdd}
@@ -9,7 +9,9 @@ VSS vss 0 0
 Ibias vdd ibias 10u
 Vclk clk_source 0 PULSE(0 {vdd} 0 50p 50p 4.95n {period})
 Rclk clk_source clk 50
-Vrst rst_n 0 PWL(0 0 12n 0 12.05n {vdd})
+* Release reset before the second clock edge, so that the synchronizer lets the first conversion
+* start at 30 ns
+Vrst rst_n 0 PWL(0 0 2n 0 2.05n {vdd})
 
 * Ramp across the full scale in 16 conversions
 .param ramp_begin={start + 1.8n} ramp_end={start + (conversions - 1) * period + 1.8n}
@@ -32,11 +34,11 @@ save vdd#branch vdd lowest
 
 * Keep the default truncation tolerance, as in the ramp
 set xtrtol=7
-tran 0.5n 180n
+tran 0.5n 190n
 
 * Average over whole periods
-meas tran supply_current avg vdd#branch from=20n to=180n
-meas tran lowest_level min lowest from=20n to=180n
+meas tran supply_current avg vdd#branch from=30n to=190n
+meas tran lowest_level min lowest from=30n to=190n
 let supply = vdd[0]
 let power_mw = -supply_current * supply * 1e3
 if lowest_level < -0.5

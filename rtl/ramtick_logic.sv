@@ -21,6 +21,17 @@ module ramtick_logic (
   // read as zero, so codes 0 and -1 lie either side of zero.
   localparam int ZeroPhases = 4;
 
+  // Release reset on a rising edge
+  // rst_n clears every flop at once, but its release passes two flops on clk,
+  // so that no flop leaves reset inside its recovery window and the toggles and
+  // the start flag all leave it on the same edge.
+  logic reset_meta_n;
+  logic reset_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) {reset_n, reset_meta_n} <= 2'b00;
+    else        {reset_n, reset_meta_n} <= {reset_meta_n, 1'b1};
+
   // Hold the ring in reset between capture and the next start
   // ring_rst is the XOR of a falling-edge flop and a rising-edge flop. It
   // rises one clock-to-output after capture, and because only one of the two
@@ -28,12 +39,12 @@ module ramtick_logic (
   logic capture_toggle;
   logic start_toggle;
 
-  always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n) capture_toggle <= 1'b1;
+  always_ff @(negedge clk or negedge reset_n)
+    if (!reset_n) capture_toggle <= 1'b1;
     else        capture_toggle <= ~start_toggle;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) start_toggle <= 1'b0;
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) start_toggle <= 1'b0;
     else        start_toggle <= capture_toggle;
 
   assign ring_rst = capture_toggle ^ start_toggle;
@@ -59,8 +70,8 @@ module ramtick_logic (
   logic               sign_q;
   logic               done_q;
 
-  always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(negedge clk or negedge reset_n)
+    if (!reset_n) begin
       tap_q       <= '0;
       laps_tap0_q <= '0;
       laps_tap4_q <= '0;
@@ -77,8 +88,8 @@ module ramtick_logic (
   // Mark the first whole conversion after reset
   logic started;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) started <= 1'b0;
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) started <= 1'b0;
     else        started <= 1'b1;
 
   // Decode Johnson and thermometer states
@@ -126,8 +137,8 @@ module ramtick_logic (
   assign out_of_range = !done_q || laps[5] || (magnitude > 9'd127);
 
   // Register the code
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       code  <= '0;
       over  <= 1'b0;
       valid <= 1'b0;

@@ -12,33 +12,34 @@ vclk clk_a 0 pulse(0 {vdd} 0 50p 50p 4.95n 10n)
 vrst rst_n_a 0 pwl(0 0 3n 0 3.05n {vdd})
 
 * Conversions from each rising edge at 10 ns intervals, window open 1 ns later
+* Reset is released at 3 ns, and the synchronizer lets the first conversion start at 30 ns.
 * Each count includes the 4 steps of the zero offset that the logic removes.
-*   10 ns  25 steps of 62 ps  vinp above vinn   code 21
-*   20 ns  44 steps of 62 ps  vinp below vinn   code -41
-*   30 ns 100 steps of 18 ps  vinp below vinn   code -97
-*   40 ns 154 steps of 18 ps  vinp above vinn   code 127, over
-*   50 ns  one core silent     vinp below vinn   code -128, over
-*   60 ns   0 steps                              code 0
-*   70 ns  13 steps of 62 ps                     code 9
+*   30 ns  25 steps of 62 ps  vinp above vinn   code 21
+*   40 ns  44 steps of 62 ps  vinp below vinn   code -41
+*   50 ns 100 steps of 18 ps  vinp below vinn   code -97
+*   60 ns 154 steps of 18 ps  vinp above vinn   code 127, over
+*   70 ns  one core silent     vinp below vinn   code -128, over
+*   80 ns   0 steps                              code 0
+*   90 ns  13 steps of 62 ps                     code 9
 vsteps steps 0 pwl(
 + 0 0.5
-+ 11n 0.5 12.55n 25.5 16n 25.5 16.001n 0.5
-+ 21n 0.5 23.728n 44.5 26n 44.5 26.001n 0.5
-+ 31n 0.5 32.8n 100.5 36n 100.5 36.001n 0.5
-+ 41n 0.5 43.772n 154.5 46n 154.5 46.001n 0.5
-+ 51n 0.5 55.3n 239.39 56n 239.39 56.001n 0.5
-+ 71n 0.5 71.806n 13.5 76n 13.5 76.001n 0.5)
++ 31n 0.5 32.55n 25.5 36n 25.5 36.001n 0.5
++ 41n 0.5 43.728n 44.5 46n 44.5 46.001n 0.5
++ 51n 0.5 52.8n 100.5 56n 100.5 56.001n 0.5
++ 61n 0.5 63.772n 154.5 66n 154.5 66.001n 0.5
++ 71n 0.5 75.3n 239.39 76n 239.39 76.001n 0.5
++ 91n 0.5 91.806n 13.5 96n 13.5 96.001n 0.5)
 vsign sign_a 0 pwl(0 0
-+ 21n 0 21.01n {vdd} 26n {vdd} 26.01n 0
-+ 31n 0 31.01n {vdd} 36n {vdd} 36.01n 0
-+ 51n 0 51.01n {vdd} 56n {vdd} 56.01n 0)
++ 41n 0 41.01n {vdd} 46n {vdd} 46.01n 0
++ 51n 0 51.01n {vdd} 56n {vdd} 56.01n 0
++ 71n 0 71.01n {vdd} 76n {vdd} 76.01n 0)
 vdone done_a 0 pwl(0 0
-+ 12.55n 0 12.56n {vdd} 16n {vdd} 16.01n 0
-+ 23.728n 0 23.738n {vdd} 26n {vdd} 26.01n 0
-+ 32.8n 0 32.81n {vdd} 36n {vdd} 36.01n 0
-+ 43.772n 0 43.782n {vdd} 46n {vdd} 46.01n 0
-+ 61n 0 61.01n {vdd} 66n {vdd} 66.01n 0
-+ 71.806n 0 71.816n {vdd} 76n {vdd} 76.01n 0)
++ 32.55n 0 32.56n {vdd} 36n {vdd} 36.01n 0
++ 43.728n 0 43.738n {vdd} 46n {vdd} 46.01n 0
++ 52.8n 0 52.81n {vdd} 56n {vdd} 56.01n 0
++ 63.772n 0 63.782n {vdd} 66n {vdd} 66.01n 0
++ 81n 0 81.01n {vdd} 86n {vdd} 86.01n 0
++ 91.806n 0 91.816n {vdd} 96n {vdd} 96.01n 0)
 
 * Force the start pattern while ring_rst is high
 .func held(n, k) {lower_tap(n, k) * (1 - u(v(ring_rst_a) - threshold))}
@@ -94,25 +95,25 @@ set num_threads=1
 * Copy the compiled logic into the working folder
 shell cp "$ROOT/build/rtl/ramtick_cosim.vvp" .
 save clk_a code_value lowest over_a valid_a ring_rst_a
-tran 2p 86n 0 2p
+tran 2p 106n 0 2p
 
 * Sample each result 4 ns after it lands
-meas tran code_1 find v(code_value) at=24n
-meas tran code_2 find v(code_value) at=34n
-meas tran code_3 find v(code_value) at=44n
-meas tran code_4 find v(code_value) at=54n
-meas tran code_5 find v(code_value) at=64n
-meas tran code_6 find v(code_value) at=74n
-meas tran code_7 find v(code_value) at=84n
-meas tran over_1 find v(over_a) at=24n
-meas tran over_4 find v(over_a) at=54n
-meas tran over_5 find v(over_a) at=64n
-meas tran valid_0 find v(valid_a) at=14n
-meas tran valid_1 find v(valid_a) at=24n
-meas tran ring_rst_low find v(ring_rst_a) at=22n
-meas tran ring_rst_high find v(ring_rst_a) at=27n
-meas tran ring_rst_delay trig v(clk_a) val=0.6 fall=3 targ v(ring_rst_a) val=0.6 rise=3
-meas tran lowest_output min v(lowest) from=1n to=86n
+meas tran code_1 find v(code_value) at=44n
+meas tran code_2 find v(code_value) at=54n
+meas tran code_3 find v(code_value) at=64n
+meas tran code_4 find v(code_value) at=74n
+meas tran code_5 find v(code_value) at=84n
+meas tran code_6 find v(code_value) at=94n
+meas tran code_7 find v(code_value) at=104n
+meas tran over_1 find v(over_a) at=44n
+meas tran over_4 find v(over_a) at=74n
+meas tran over_5 find v(over_a) at=84n
+meas tran valid_0 find v(valid_a) at=34n
+meas tran valid_1 find v(valid_a) at=44n
+meas tran ring_rst_low find v(ring_rst_a) at=42n
+meas tran ring_rst_high find v(ring_rst_a) at=47n
+meas tran ring_rst_delay trig v(clk_a) val=0.6 fall=5 targ v(ring_rst_a) val=0.6 rise=3
+meas tran lowest_output min v(lowest) from=1n to=106n
 .endc
 
 .end

@@ -253,6 +253,13 @@ module ramtick_logic_tb;
     rst_n = 1'b1;
     #1000;
     expect_state("after release", 1'b1, 1'b0);
+
+    // Hold the ring through the two synchronizer edges
+    repeat (2) begin
+      @(posedge clk);
+      #100;
+      expect_state("synchronizing release", 1'b1, 1'b0);
+    end
     @(posedge clk);
     #100;
     expect_state("first start", 1'b0, 1'b0);
@@ -336,7 +343,7 @@ module ramtick_logic_tb;
     expect_reset_values("mid-run reset");
     #(ClockPeriod + 3000);
     rst_n = 1'b1;
-    @(posedge clk);
+    repeat (3) @(posedge clk);
     #100;
     expect_state("start after mid-run reset", 1'b0, 1'b0);
     check_enabled = 1;
