@@ -36,18 +36,19 @@ module ramtick_logic (
   // ring_rst is the XOR of a falling-edge flop and a rising-edge flop. It
   // rises one clock-to-output after capture, and because only one of the two
   // flops changes at a time the XOR cannot glitch while it clears the counters.
+  // Reset can change both at once, so reset also drives ring_rst high directly.
   logic capture_toggle;
   logic start_toggle;
 
   always_ff @(negedge clk or negedge reset_n)
     if (!reset_n) capture_toggle <= 1'b1;
-    else        capture_toggle <= ~start_toggle;
+    else          capture_toggle <= ~start_toggle;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) start_toggle <= 1'b0;
-    else        start_toggle <= capture_toggle;
+    else          start_toggle <= capture_toggle;
 
-  assign ring_rst = capture_toggle ^ start_toggle;
+  assign ring_rst = !reset_n || (capture_toggle ^ start_toggle);
 
   // Count laps on two stages half a lap apart
   logic [LapBits-1:0] laps_tap0;
@@ -90,7 +91,7 @@ module ramtick_logic (
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) started <= 1'b0;
-    else        started <= 1'b1;
+    else          started <= 1'b1;
 
   // Decode Johnson and thermometer states
   function automatic logic [4:0] johnson_count(input logic [LapBits-1:0] state);
