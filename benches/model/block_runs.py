@@ -251,8 +251,10 @@ def benches():
 
 def noise_figures(folder):
     # KLU breaks .noise, so the run must have used the default solver
-    if "klu" in (folder / "run.log").read_text(errors="replace").lower():
-        raise RunError("amplifier_noise: the noise run used KLU")
+    solvers = [line for line in (folder / "run.log").read_text(errors="replace").splitlines()
+               if "Direct Linear Solver" in line]
+    if not solvers or any("SPARSE" not in line for line in solvers):
+        raise RunError("amplifier_noise: the noise run did not use the default sparse solver")
     each, combined = amplifier_noise.noise_estimate(folder)
     for level, (value, gain) in each.items():
         say(f"amplifier_noise: estimate at {level:.2f} V, {value:.4f} mV rms input-referred, "
@@ -331,6 +333,9 @@ def main():
             "noise_n_mv": noise,
         }
         say(f"tdc_zero: step {tdc['step_ps']:.3f} ps between two count transitions")
+        for name, value in (("stage_ps", figures["stage_ps"]), ("step_ps", tdc["step_ps"])):
+            if not value > 0:
+                raise RunError(f"{name} is {value}")
         parameters = base / "model_parameters.txt"
         model_parameters.write_parameters(parameters, corner, figures, table)
         model_parameters.read_parameters(parameters)

@@ -183,6 +183,20 @@ G on the extracted pair is 4 to 6 % below the schematic's at every corner, altho
 
 With mismatch, on the extracted pair (`--samples 40 -j 2`), `vcdu_offset` at ss_cold gives an offset sigma of 5.79 mV (samples from -9.5 to +16.5 mV), against 5.29 mV on the schematic, and 0.21 mV inside the 6 mV limit. The extracted netlist has one instance for each drawn finger, so its samples are other draws than the schematic's. Two samples, at 14.6 and 16.5 mV, carry much of the sigma, and the other 38 give 4.60 mV. G at ss_cold is also 4.5 % lower than on the schematic, which raises the input-referred share of every delay mismatch by about as much. `vcdu_window` keeps both edges inside the clock-high phase in all 40 samples at ss_cold (latest edge 3.27 to 3.37 ns after the clock) and at ss_hot (3.33 to 3.42 ns).
 
+## Block runs for the model
+
+`benches/model/block_runs.py` runs the transistor benches whose figures set the real-number model, at the corner that signoff gives a command bench, and writes `model_parameters.txt` and `reference.txt` in its run folder. The figures below come from `signoff sim` of a scratch command bench that calls it, with `vcdu_pair` extracted and `gro_tdc` on the schematic, unless stated.
+
+**Ten-millivolt steps made the core delay run the longest step.** With 25 inputs for each core, `core_delay` took 178 s at ss_cold and the whole stage 179 s, three ngspice runs at once. `tdc_zero` alone took 82 s in that run and 157 s in an earlier one on the same machine while other jobs ran, so the stage could have come near 5 minutes. The inputs now step by 20 mV (13 for each core), `core_delay` takes 102 s and the whole stage 108 s at ss_cold, 102 s at ff_hot and 101 s at tt. Between two 20 mV points a straight line misses the 10 mV points of the first run by at most 0.56 ps (0.1 mV of input) at ss_cold, at the top of the range.
+
+**A core's delay follows the other core's input.** In `core_delay` the held core's delay rises with the swept core's input, by 0.164 ps/mV (core n) and 0.170 ps/mV (core p) at ss_cold, 0.127 and 0.132 at tt, and 0.088 and 0.093 at ff_hot, and by 0.142 and 0.147 ps/mV at ss_cold on the schematic pair. A differential input moves the two inputs in opposite directions, so the two tables alone give a time gain 3.8 % above `vcdu_gain` at ss_cold (5.336 against 5.141 ps/mV), 3.1 % at tt and 2.7 % at ff_hot, and 3.3 % at ss_cold on the schematic. The path between the cores was not traced. This is not mended here: the parameter file carries each core against its own input only, and `block_runs.py` prints both cross slopes and the tables' own gain on every run, so you can see how much of the model's agreement margin they take.
+
+**The first point of the sweep is still settling.** `core_delay` keeps the four settling conversions of `vcdu_gain`. Core p's delay at 0.13 V still changes by 1.35 ps from the fourth settling conversion to the first measured one at ss_cold, and its 0.13 V point lies 1.3 ps above core n's, where the other points of the two cores agree within 0.25 ps. The point lies outside the input range.
+
+**ngspice left a file name without its input.** In the noise deck `wrdata amplifier_gain_$level.dat` wrote every input to one file named `amplifier_gain_`, because ngspice expands a variable only as a word of its own. The deck writes `amplifier_gain_{$level}.dat`.
+
+**The noise estimate can read low.** `amplifier_noise` holds the ramp node at the input and refers the output noise at `x` to the input through the low-frequency gain, 21 to 26 at ss_cold, with the pole of `x` near 50 MHz. The output noise is integrated from 1 kHz, the bin spacing of a record of 100,000 conversions, to 100 GHz, far above that pole. This gives 0.128 mV rms at ss_cold, 0.134 mV at tt and 0.151 mV at ff_hot, as an estimate. In a conversion the latch fires 1.24 ns after the ramp crosses a 0.15 V input at ss_cold (scratch transient on the extracted pair), while the time constant of `x` is about 3 ns, so the decision sees more of the amplifier's white input noise (about 14.3 nV/√Hz at ss_cold above 10 MHz) than the pole lets through. Over a noise bandwidth of 1/(2 × 1.24 ns) it would come to about 0.29 mV. This is arithmetic on the estimate, not a measurement. The source resistors of the bench are noiseless in the deck, and with their noise the figure at ss_cold would be 0.132 mV (scratch run).
+
 ## Crossings
 
 <!-- crossings begin -->
