@@ -29,6 +29,9 @@ module ramtick_analog #(
   real rho_outn_first;
   real noise_p_mv;
   real noise_n_mv;
+  real cross_held_v;
+  real cross_p_ps_per_mv;
+  real cross_n_ps_per_mv;
   int  zero_phases = 4;
   int  seed = 1;
   bit  loaded = 0;
@@ -56,6 +59,7 @@ module ramtick_analog #(
     bit    have_rho_n = 0;
     bit    have_noise_p = 0;
     bit    have_noise_n = 0;
+    int    crosses = 0;
 
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "model: cannot open %s", path);
@@ -74,6 +78,9 @@ module ramtick_analog #(
         "rho_outn_first": begin rho_outn_first = value; have_rho_n = 1;   end
         "noise_p_mv":     begin noise_p_mv = value;     have_noise_p = 1; end
         "noise_n_mv":     begin noise_n_mv = value;     have_noise_n = 1; end
+        "cross_held_v":      begin cross_held_v = value;      crosses++; end
+        "cross_p_ps_per_mv": begin cross_p_ps_per_mv = value; crosses++; end
+        "cross_n_ps_per_mv": begin cross_n_ps_per_mv = value; crosses++; end
         "points": begin
           points = int'(value);
           if (points < 2 || points > MaxPoints)
@@ -94,14 +101,18 @@ module ramtick_analog #(
     end
     $fclose(file);
 
-    if (!(have_stage && have_rho_p && have_rho_n && have_noise_p && have_noise_n && points > 0))
+    if (!(have_stage && have_rho_p && have_rho_n && have_noise_p && have_noise_n && crosses == 3 &&
+          points > 0))
       $fatal(1, "model: %s lacks a parameter", path);
     if (!(stage_ps > 0.0)) $fatal(1, "model: stage_ps must be positive");
     loaded = 1;
   endtask
 
   // Interpolate a core's crossing delay, straight beyond the table's ends
-  function automatic real crossing_delay(input bit core_p, input real vin);
+  // Each core's table was taken with the other input held, and a core slows
+  // as the other core's input rises through the shared bias, so that input
+  // adds a linear term about the held value.
+  function automatic real crossing_delay(input bit core_p, input real vin, input real other);
     int  k;
     real d0;
     real d1;
@@ -109,7 +120,8 @@ module ramtick_analog #(
     while (k < points - 1 && vin > table_vin[k]) k++;
     d0 = core_p ? table_delay_p[k - 1] : table_delay_n[k - 1];
     d1 = core_p ? table_delay_p[k]     : table_delay_n[k];
-    return d0 + (d1 - d0) * (vin - table_vin[k - 1]) / (table_vin[k] - table_vin[k - 1]);
+    return d0 + (d1 - d0) * (vin - table_vin[k - 1]) / (table_vin[k] - table_vin[k - 1])
+         + (core_p ? cross_p_ps_per_mv : cross_n_ps_per_mv) * (other - cross_held_v) * 1.0e3;
   endfunction
 
   function automatic real gaussian_mv(input real sigma_mv);
@@ -163,13 +175,13 @@ module ramtick_analog #(
     end
     #(earliest * 0.5);
 
-    previous_p = ($realtime - edge_time) - crossing_delay(1, vinp + offset_p);
-    previous_n = ($realtime - edge_time) - crossing_delay(0, vinn + offset_n);
+    previous_p = ($realtime - edge_time) - crossing_delay(1, vinp + offset_p, vinn);
+    previous_n = ($realtime - edge_time) - crossing_delay(0, vinn + offset_n, vinp);
     while (clk && !(fired_p && fired_n)) begin
       #(SolveStep);
       now = $realtime - edge_time;
       if (!fired_p) begin
-        margin_p = now - crossing_delay(1, vinp + offset_p);
+        margin_p = now - crossing_delay(1, vinp + offset_p, vinn);
         if (margin_p >= 0.0) begin
           fired_p = 1;
           fire_p  = $realtime - SolveStep * margin_p / (margin_p - previous_p);
@@ -177,7 +189,7 @@ module ramtick_analog #(
         previous_p = margin_p;
       end
       if (!fired_n) begin
-        margin_n = now - crossing_delay(0, vinn + offset_n);
+        margin_n = now - crossing_delay(0, vinn + offset_n, vinp);
         if (margin_n >= 0.0) begin
           fired_n = 1;
           fire_n  = $realtime - SolveStep * margin_n / (margin_n - previous_n);

@@ -69,8 +69,23 @@ def test_delay_tables_with_cross_coupled_cores():
         assert delay == pytest.approx(delay_p(0.25) + 0.10 * (vin * 1e3 - 250.0), abs=0.01)
     assert core_delay.chord_ps_per_mv(tables["p_held"]) == pytest.approx(0.10, abs=1e-4)
     assert core_delay.chord_ps_per_mv(tables["n_held"]) == pytest.approx(0.15, abs=1e-4)
+    assert core_delay.fitted_ps_per_mv(tables["p_held"]) == pytest.approx(0.10, abs=1e-4)
+    assert core_delay.fitted_ps_per_mv(tables["n_held"]) == pytest.approx(0.15, abs=1e-4)
     lines = core_delay.summary(tables)
     assert "+0.150 ps/mV with vinp" in lines[0] and "+0.100 ps/mV with vinn" in lines[0]
+
+
+def test_fitted_slope_weighs_every_point():
+    # A bent table: the chord sees only the ends, the fit the whole table
+    table = [(0.13, 0.0), (0.25, 6.0), (0.37, 0.0)]
+    assert core_delay.chord_ps_per_mv(table) == pytest.approx(0.0, abs=1e-9)
+    assert core_delay.fitted_ps_per_mv(table) == pytest.approx(0.0, abs=1e-9)
+    rising = [(0.13, 0.0), (0.25, 12.0), (0.37, 30.0)]
+    assert core_delay.fitted_ps_per_mv(rising) == pytest.approx(0.125, abs=1e-9)
+    with pytest.raises(WaveformError, match="two different inputs"):
+        core_delay.fitted_ps_per_mv([(0.25, 1.0), (0.25, 2.0)])
+    with pytest.raises(WaveformError, match="at least two points"):
+        core_delay.fitted_ps_per_mv([(0.25, 1.0)])
 
 
 def test_differential_chord_needs_the_span():
@@ -210,7 +225,8 @@ def test_noise_deck_follows_the_arithmetic():
 
 # Parameter file
 FIGURES = {"vdd_v": 1.08, "temp_c": 0, "stage_ps": 51.0312, "rho_outp_first": -0.04241,
-           "rho_outn_first": 0.01234, "noise_p_mv": 0.1278, "noise_n_mv": 0.1301}
+           "rho_outn_first": 0.01234, "noise_p_mv": 0.1278, "noise_n_mv": 0.1301,
+           "cross_held_v": 0.25, "cross_p_ps_per_mv": 0.16943, "cross_n_ps_per_mv": 0.16421}
 TABLE = [(0.13, 1523.44, 1525.08), (0.15, 1620.0, 1619.5), (0.17, 1716.25, 1717.75)]
 
 
@@ -219,7 +235,8 @@ def test_parameter_text():
     assert text == (
         "# Ramtick model parameters at ss_cold, from transistor runs of this corner (estimate for noise)\n"
         "corner ss_cold\nvdd_v 1.08\ntemp_c 0\nstage_ps 51.031\nrho_outp_first -0.0424\n"
-        "rho_outn_first 0.0123\nnoise_p_mv 0.1278\nnoise_n_mv 0.1301\npoints 3\n"
+        "rho_outn_first 0.0123\nnoise_p_mv 0.1278\nnoise_n_mv 0.1301\ncross_held_v 0.2500\n"
+        "cross_p_ps_per_mv 0.16943\ncross_n_ps_per_mv 0.16421\npoints 3\n"
         "0.1300 1523.44 1525.08\n0.1500 1620.00 1619.50\n0.1700 1716.25 1717.75\n")
 
 

@@ -331,6 +331,9 @@ def main():
             "rho_outn_first": tdc["rho_outn_first"],
             "noise_p_mv": noise,
             "noise_n_mv": noise,
+            "cross_held_v": core_delay.HELD_V,
+            "cross_p_ps_per_mv": core_delay.fitted_ps_per_mv(tables["p_held"]),
+            "cross_n_ps_per_mv": core_delay.fitted_ps_per_mv(tables["n_held"]),
         }
         say(f"tdc_zero: step {tdc['step_ps']:.3f} ps between two count transitions")
         for name, value in (("stage_ps", figures["stage_ps"]), ("step_ps", tdc["step_ps"])):

@@ -103,6 +103,19 @@ def chord_ps_per_mv(table):
     return (last_ps - first_ps) / ((last_v - first_v) * 1e3)
 
 
+def fitted_ps_per_mv(table):
+    """Least-squares slope of a table, ps/mV."""
+    count = len(table)
+    if count < 2:
+        raise WaveformError("a slope needs at least two points")
+    mean_v = sum(vin for vin, _ in table) / count
+    mean_ps = sum(delay for _, delay in table) / count
+    spread = sum((vin - mean_v) ** 2 for vin, _ in table)
+    if spread <= 0:
+        raise WaveformError("a table needs two different inputs")
+    return sum((vin - mean_v) * (delay - mean_ps) for vin, delay in table) / spread / 1e3
+
+
 def differential_chord(table_p, table_n, span_v=0.4):
     """Time gain of the two tables across a differential span centred on the held input, ps/mV."""
     def delay(table, vin):

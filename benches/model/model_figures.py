@@ -61,6 +61,9 @@ def transitions(conversions):
         raise InputError("the ramp has conversions flagged over")
     if inputs[-1] <= inputs[0]:
         raise InputError("the ramp does not move")
+    half = len(codes) // 2
+    if sum(codes[half:]) * half <= sum(codes[:half]) * (len(codes) - half):
+        raise InputError("codes fall as the input rises")
     lowest, highest = min(codes), max(codes)
     result = {}
     for code in range(lowest, highest):

@@ -13,6 +13,9 @@ SCALARS = [
     ("rho_outn_first", "{:.4f}"),
     ("noise_p_mv", "{:.4f}"),
     ("noise_n_mv", "{:.4f}"),
+    ("cross_held_v", "{:.4f}"),
+    ("cross_p_ps_per_mv", "{:.5f}"),
+    ("cross_n_ps_per_mv", "{:.5f}"),
 ]
 CORNER_NAME = re.compile(r"^[A-Za-z0-9_]+$")
 
