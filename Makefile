@@ -12,8 +12,10 @@ COSIM_VVP   := build/rtl/ramtick_cosim.vvp
 COSIM_MODEL := build/rtl/ramtick_cosim.inc
 BENCH_VVP   := build/logic/ramtick_logic_tb.vvp
 BENCH_LOG   := build/logic/ramtick_logic_tb.log
+MODEL_BENCH_RUN     := build/logic/model_bench
+MODEL_BENCH_FIGURES := $(MODEL_BENCH_RUN)/figures.txt
 
-.PHONY: logic logic-test test ramp signoff layout layout-plot crossings
+.PHONY: logic logic-test logic-model-test test ramp signoff layout layout-plot crossings
 
 # Build the logic for d_cosim
 logic: $(COSIM_VVP) $(COSIM_MODEL)
@@ -44,8 +46,18 @@ $(BENCH_VVP): $(LOGIC_SOURCES) $(LOGIC_BENCH)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -o $@ $^
 
-# Run the logic testbench and the Python tests
-test: logic logic-test
+# Run the self-checking bench around the model, as the logic_bench row does
+logic-model-test:
+	@echo "logic-model-test: running the logic around the model"
+	@mkdir -p $(MODEL_BENCH_RUN)
+	$(PYTHON) benches/logic/run_logic_bench.py --out $(MODEL_BENCH_RUN) > $(MODEL_BENCH_FIGURES)
+	@cat $(MODEL_BENCH_FIGURES)
+	@grep -qx 'failures = 0' $(MODEL_BENCH_FIGURES) && grep -qx 'unknown_outputs = 0' $(MODEL_BENCH_FIGURES) \
+	  || { echo "logic-model-test: FAILED"; exit 1; }
+	@echo "logic-model-test: passed"
+
+# Run the logic testbenches and the Python tests
+test: logic logic-test logic-model-test
 	@echo "test: running pytest"
 	$(PYTHON) -m pytest -q tests
 
