@@ -16,6 +16,12 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 **ngspice hangs when the compiled logic is missing.** d_cosim lowercases its `sim_args` and does not expand `$ROOT` there, and ngspice never returns when the file cannot be opened. Every deck includes a model card from the build folder, so a missing build stops ngspice at parse time, and copies the compiled logic into its run folder before the transient.
 
+**The bench around the model hung in its first group.** The bench waited for its input queue to empty with a `wait` inside an automatic task. Icarus 13 cannot wake such a wait on a queue (vvp prints `vvp_fun_anyedge_aa: recv_object(...) not implemented`), so the task never resumed. The bench now looks at the queue on each rising edge.
+
+**An unknown output counted at the first reset.** The bench's monitor was armed by the falling edge of `rst_n`, and in that same time step it saw `ring_rst` already high while `code`, `over` and `valid` were still unknown. The monitor is now armed half a picosecond after the first reset, and every sample from then on counts.
+
+**The bench around the model cannot see a missed lap.** A scratch copy of the logic without the check on a negative lap count still gave 0 failures in `logic_bench`, because the model never withholds a counter edge. Its runts only add one, on the counter at the wavefront, which the decoder does not read. The directed testbench in `make test` holds tap 4 high through a conversion and expects `over`, so the check is covered there.
+
 ## Ring oscillator TDC
 
 **Stage at 85 ps with output-side window switches.** The first ring put each main inverter's window switch in series between the transistor and the output, as wide as the main device, so that no node is shared between stages. The loaded stage came to 85.1 ps at ss_cold and 86.3 ps at ss_hot (`ring_stage`), against 58 ps. The same stage with the switches shorted was 41 ps. Wider or narrower switches, other P/N ratios and halved main devices were all slower, because a switch next to the output adds its drain to the output load. The switches were moved to the rail side, one private pair per inverter at twice the main width, so that their drains load only the private node and the device driven by the ring sits next to the output. The stage is now 51.0 ps at ss_cold, 50.6 ps at ss_hot, 32.6 ps at tt, 22.5 ps at ff_cold and 23.8 ps at ff_hot (`ring_stage`, schematic). Three times the main width gave 46.0 ps at ss_cold but left only 20.3 ps at ff_cold and upset the start-stop balance, so twice was kept.
