@@ -227,7 +227,7 @@ module ramtick_analog #(
     if (clk) begin
       window_open = fired_p && fired_n ? (fire_p < fire_n ? fire_p : fire_n)
                                        : (fired_p ? fire_p : fire_n);
-      sign = fired_p && (!fired_n || fire_p < fire_n);
+      if (!ring_rst) sign = fired_p && (!fired_n || fire_p < fire_n);
       window_close = -1.0;
       for (int k = 1; ; k++) begin
         step_time = window_open + k * stage_ps;

@@ -361,7 +361,7 @@ module ramtick_model_tb;
       push_differential(0.5 * step, $sformatf("small %.1f mV", 0.5 * step));
     push_input(0.35, 0.15, "full scale positive");
     push_input(0.15, 0.35, "full scale negative");
-    for (int millivolt = 680; millivolt <= 700; millivolt++) begin
+    for (int millivolt = 680; millivolt <= 740; millivolt++) begin
       push_input(1.0e-3 * millivolt, 0.13, "beyond full scale positive");
       push_input(0.13, 1.0e-3 * millivolt, "beyond full scale negative");
     end
