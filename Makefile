@@ -15,7 +15,8 @@ BENCH_LOG   := build/logic/ramtick_logic_tb.log
 MODEL_BENCH_RUN     := build/logic/model_bench
 MODEL_BENCH_FIGURES := $(MODEL_BENCH_RUN)/figures.txt
 
-.PHONY: logic logic-test logic-model-test test ramp signoff layout layout-plot crossings
+.PHONY: logic logic-test logic-model-test test ramp signoff layout layout-plot crossings \
+        model-records plots
 
 # Build the logic for d_cosim
 logic: $(COSIM_VVP) $(COSIM_MODEL)
@@ -96,6 +97,19 @@ layout-plot: layout
 crossings: logic layout
 	@echo "crossings: six benches at five corners, two at a time"
 	$(PYTHON) benches/crossings/run_crossings.py --jobs 2
+
+# Run the long model records from the model bench's parameters of the last sign-off
+# DNL and INL by code density, spectra at four input frequencies and the ENOB at every corner,
+# written to build/model_records/summary.txt. About two minutes.
+model-records:
+	@echo "model-records: long records on the model, from build/signoff/ramtick/spec/model"
+	$(PYTHON) benches/model/records.py
+
+# Draw the datasheet's curves in doc/ from the last sign-off and the model records
+# matplotlib comes from the system Python (Debian's python3-matplotlib).
+plots:
+	@echo "plots: writing the datasheet's curves in doc/"
+	/usr/bin/python3 doc/plots/datasheet_plots.py
 
 # Run the whole sign-off
 signoff: logic layout

@@ -58,8 +58,8 @@ First reading
    * - 9
      - An ENOB estimate without the moving input and the ring's start-stop skew reports about 5 bits where the budget gives 4.5 to 4.7.
      - major
-     - The model solves the ramp against the moving input and takes the skew from the ring at each corner.
-     - ``enob``, ``model_agreement`` (model not built yet)
+     - The model solves each core's ramp against its moving input and takes the TDC's residual zero, which holds the start-stop skew, from a ``tdc_zero`` run at each corner.
+     - ``enob``, ``model_agreement``
    * - 10
      - The core's 3.0 ns edge budget was below the sum of its parts.
      - minor
@@ -101,8 +101,8 @@ Second reading
    * - 5
      - A model that takes only a slope and a comparator delay leaves out the delay nonlinearity that the ENOB budget counts, so it can report 4.76 bits where the budget gives 4.49.
      - major
-     - Not built yet. The model must take each core's crossing delay as a table against input voltage from the same corner.
-     - pending
+     - The model takes each core's crossing delay as a table against its own input, with a linear term in the other core's input, from a transistor run at the same corner.
+     - ``enob``, ``model_agreement``
    * - 6
      - Slow transistors with the smallest MIM give G near 4.55 ps/mV, so a 62 ps stage gives only 30 codes.
      - major
@@ -127,17 +127,17 @@ The first build was read as netlists, benches and sign-off results, and the revi
      - The TDC loses part of every window, by an amount that moves with the corner. ``ring_freeze`` in 23 ps steps read long windows exactly at ff_hot, about 0.4 step low at tt and about 1.2 steps low at ss_cold, where every gap up to 135 ps read zero. Codes 0 and -1 were 2.7 to 3 steps wide at the slow corners, a dead band of about ±25 mV where the adaptive-voltage loop settles, and a loss of 1.2 steps alone would hold the ENOB near 4.0 bits.
      - blocker
      - The second core edge releases a replica of the ring's first stage, whose switches are driven by an eighth-scale copy of the ring's switch driver, so it starts as late as the ring does at every corner. Two ring-like stages follow, and the window closes after them. The logic removes four whole phases and clamps at zero. The closing switch drivers were made twice as strong, because a slow closing edge lost most ring time at ss_cold, which the replica of the opening edge does not copy.
-     - ``tdc_zero_residual``, ``tdc_zero_residual_slow``, ``adc_ramp``; ``enob`` once the model is built
+     - ``tdc_zero_centred``, ``tdc_zero_centred_slow``, ``adc_ramp``, ``enob``
    * - 12
      - A T0 of whole stages leaves the residual at about ±0.5 step, so codes 0 and -1 are 0.5 or 1.5 steps wide, and at ff_cold a half-step code is narrower than the ramp's 3.15 mV spacing.
      - major
      - A gate load on the first delay stage adds the fraction of a stage that centres the residual, and it follows the ring over the corners. ``tdc_zero`` gives residuals from -0.068 step (ff_hot) to +0.032 step (tt) on the schematic.
-     - ``tdc_zero_residual``, ``tdc_zero_residual_slow``
+     - ``tdc_zero_centred``, ``tdc_zero_centred_slow``
    * - 13
      - With every window beyond the runt region, a residual shifts every transition by the same fraction of a step. Near Nyquist 0.435 of that error falls outside the fundamental, and a line fitted to the model's codes is biased by 1.5 times the residual over the code count.
      - major
-     - The ENOB budget carries 0.435 times the residual step. The model will take the residual from a transistor run at the same corner, and its gain from transitions beyond codes 0 and -1.
-     - ``enob`` and ``model_agreement``, pending until the model is built
+     - The ENOB budget carries 0.435 times the residual step. The model takes the residual of each order from a ``tdc_zero`` run at the same corner, and its gain from a slow ramp's transitions beyond codes 0 and -1, fitted with one slope and an intercept for each side.
+     - ``enob`` and ``model_agreement``; the planted fault ``window_closed_from_replica`` (residual -2.39 step at ss_cold) is caught by ``enob``
    * - 14
      - ``done`` rose four gates after the second core edge, while the ring froze later. An input just beyond range at ss_cold fired at about 4.43 ns, ``done`` was captured high while the ring still ran, and the code read about +15 instead of +30 with ``over`` low.
      - major
@@ -151,8 +151,8 @@ The first build was read as netlists, benches and sign-off results, and the revi
    * - 16
      - ``rst_n`` released inside the recovery window of a rising edge lets one flip-flop leave reset an edge before the other. ``ring_rst`` then stays high for a whole clock-high phase and the next code reads 0 or -1 with ``valid`` high.
      - minor
-     - Not built yet. ``rst_n`` will be released through a two-flop synchronizer on ``clk``.
-     - ``logic_reset`` and the flow's recovery timing, pending
+     - ``rst_n`` clears every flip-flop at once and is released through a two-flop synchronizer on ``clk``, so every flip-flop leaves reset on the same rising edge.
+     - ``logic_reset`` (reset asserted and released at several offsets from both clock edges), the directed logic testbench, and the recovery checks of ``logic_flow``
    * - 17
      - At 1.08 V, ss, 0 C the amplifier tail left saturation before a 0.35 V crossing, and each core's delay slope rose from about 4 to 6.8 ps/mV across the range. Only the symmetry of the two cores held the linearity at 1.11 % (1.30 % at ``ss_cold_cap_bcs``). Scratch runs found two more causes, the transmission gate losing drive above a 0.4 V ramp while the amplifier still resolves, and the shared tail bias recovering too slowly between conversions.
      - major
@@ -168,3 +168,23 @@ The first build was read as netlists, benches and sign-off results, and the revi
      - minor
      - The ramp node is drawn short (8.5 fF of wire a core, extracted). G is held at or below 5.7 ps/mV at ss_hot on the extracted pair, with at least 35 codes at ``ss_cold_cap_bcs``.
      - ``time_gain_extracted``, ``ramp_codes_margin``
+
+Review of the reset synchronizer
+--------------------------------
+
+The two-flop reset synchronizer was read against the requirements by one reader who had no part in it and who was given only the requirements and the change. The reader worked reset releases at eleven offsets around both clock edges, resets during a conversion and in the clock-low phase, and the constraints that a timing flow needs, in a behavioural testbench of the reader's own with delayed flip-flops. One fault was reported, which the change did not cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - Reset asserted in the clock-low phase of every other conversion, when the falling-edge toggle is low and the rising-edge toggle high, clears both toggles at once. Whichever leaves first, their XOR ``ring_rst`` dips low for the difference of their clear delays (50 ps with 70 and 120 ps), which releases the lap counters and the held flags for that time.
+     - minor
+     - ``ring_rst`` is also forced high by the synchronized reset (``!reset_n || capture_toggle ^ start_toggle``), which reaches it through one gate, ahead of either toggle's clear.
+     - by reading and the reader's delayed-flip-flop run only; the zero-delay testbenches cannot show the dip

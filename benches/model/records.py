@@ -62,12 +62,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/model_records")
     parser.add_argument("--corner", default="ss_cold", help="corner of the density and spectrum records")
+    parser.add_argument("--parameters", default=PARAMETERS,
+                        help="parameter file of each corner, with {corner} in its path")
     arguments = parser.parse_args()
     folder = os.path.join(ROOT, arguments.out)
     os.makedirs(folder, exist_ok=True)
 
     try:
-        available = {corner: os.path.join(ROOT, PARAMETERS.format(corner=corner)) for corner in CORNERS}
+        available = {corner: os.path.join(ROOT, arguments.parameters.format(corner=corner)) for corner in CORNERS}
         missing = [corner for corner, path in available.items() if not os.path.exists(path)]
         if missing:
             raise InputError(f"no model parameters for {', '.join(missing)}: run the model bench at "
@@ -96,8 +98,8 @@ def main():
             wait_all([(name, convert(program, job[1], job[0], job[2])) for name, job in batch])
 
         # Summarize
-        lines = ["# Ramtick model records (model view), from the parameter files of "
-                 + PARAMETERS.format(corner="CORNER"), ""]
+        lines = ["# Ramtick model records (model view), from the parameter files "
+                 + arguments.parameters, ""]
         inner, dnl, inl = model_figures.code_density(model_figures.read_conversions(density))
         lines.append(f"density {arguments.corner}: {len(inner)} inner codes, DNL {dnl.min():+.3f} to "
                      f"{dnl.max():+.3f} LSB, INL {inl.min():+.3f} to {inl.max():+.3f} LSB")

@@ -195,13 +195,23 @@ With mismatch, on the extracted pair (`--samples 40 -j 2`), `vcdu_offset` at ss_
 
 **Ten-millivolt steps made the core delay run the longest step.** With 25 inputs for each core, `core_delay` took 178 s at ss_cold and the whole stage 179 s, three ngspice runs at once. `tdc_zero` alone took 82 s in that run and 157 s in an earlier one on the same machine while other jobs ran, so the stage could have come near 5 minutes. The inputs now step by 20 mV (13 for each core), `core_delay` takes 102 s and the whole stage 108 s at ss_cold, 102 s at ff_hot and 101 s at tt. Between two 20 mV points a straight line misses the 10 mV points of the first run by at most 0.56 ps (0.1 mV of input) at ss_cold, at the top of the range.
 
-**A core's delay follows the other core's input.** In `core_delay` the held core's delay rises with the swept core's input, by 0.164 ps/mV (core n) and 0.170 ps/mV (core p) at ss_cold, 0.127 and 0.132 at tt, and 0.088 and 0.093 at ff_hot, and by 0.142 and 0.147 ps/mV at ss_cold on the schematic pair. A differential input moves the two inputs in opposite directions, so the two tables alone give a time gain 3.8 % above `vcdu_gain` at ss_cold (5.336 against 5.141 ps/mV), 3.1 % at tt and 2.7 % at ff_hot, and 3.3 % at ss_cold on the schematic. The path between the cores was not traced. This is not mended here: the parameter file carries each core against its own input only, and `block_runs.py` prints both cross slopes and the tables' own gain on every run, so you can see how much of the model's agreement margin they take.
+**A core's delay follows the other core's input.** In `core_delay` the held core's delay rises with the swept core's input, by 0.164 ps/mV (core n) and 0.170 ps/mV (core p) at ss_cold, 0.127 and 0.132 at tt, and 0.088 and 0.093 at ff_hot, and by 0.142 and 0.147 ps/mV at ss_cold on the schematic pair. A differential input moves the two inputs in opposite directions, so the two tables alone give a time gain 3.8 % above `vcdu_gain` at ss_cold (5.336 against 5.141 ps/mV), 3.1 % at tt and 2.7 % at ff_hot, and 3.3 % at ss_cold on the schematic. The path between the cores was not traced. The parameter file now carries each core's slope against the other core's input, fitted over the held half of the sweep, and the model adds it about the held 0.25 V. With it the model's time gain at ss_cold came within 0.54 % of `vcdu_gain` (`signoff sim signoff/ramtick.toml model --corner ss_cold`, commit 39a29cb), and `block_runs.py` still prints both cross slopes and the tables' own gain on every run.
 
 **The first point of the sweep is still settling.** `core_delay` keeps the four settling conversions of `vcdu_gain`. Core p's delay at 0.13 V still changes by 1.35 ps from the fourth settling conversion to the first measured one at ss_cold, and its 0.13 V point lies 1.3 ps above core n's, where the other points of the two cores agree within 0.25 ps. The point lies outside the input range.
 
 **ngspice left a file name without its input.** In the noise deck `wrdata amplifier_gain_$level.dat` wrote every input to one file named `amplifier_gain_`, because ngspice expands a variable only as a word of its own. The deck writes `amplifier_gain_{$level}.dat`.
 
 **The noise estimate can read low.** `amplifier_noise` holds the ramp node at the input and refers the output noise at `x` to the input through the low-frequency gain, 21 to 26 at ss_cold, with the pole of `x` near 50 MHz. The output noise is integrated from 1 kHz, the bin spacing of a record of 100,000 conversions, to 100 GHz, far above that pole. This gives 0.128 mV rms at ss_cold, 0.134 mV at tt and 0.151 mV at ff_hot, as an estimate. In a conversion the latch fires 1.24 ns after the ramp crosses a 0.15 V input at ss_cold (scratch transient on the extracted pair), while the time constant of `x` is about 3 ns, so the decision sees more of the amplifier's white input noise (about 14.3 nV/√Hz at ss_cold above 10 MHz) than the pole lets through. Over a noise bandwidth of 1/(2 × 1.24 ns) it would come to about 0.29 mV. This is arithmetic on the estimate, not a measurement. The source resistors of the bench are noiseless in the deck, and with their noise the figure at ss_cold would be 0.132 mV (scratch run).
+
+## Real-number model
+
+**Every conversion of the first model run read as over.** The ring's process in `ramtick_analog` started at the rising edge together with the solver that clears the cores' fired flags, and when it ran first it saw the previous conversion's flags and closed the window at once, so `done` never rose. The ring now waits for both flags to clear before it waits for the first core edge.
+
+**A 2 ps input step made the ramp record slow.** With the inputs updated every 2 ps and the solver stepping at 2 ps, 2048 ramp conversions took 45 s of Icarus time. Both now step at 5 ps, and the testbench updates the inputs half a step off the solver grid, so the model always reads inputs 2.5 ps old on both cores and never in the same time slot as the update. The crossing between two solver steps is interpolated, and every ring event is placed one solver step late, the same on both cores, so the time difference carries no step error.
+
+**Icarus 13 reads no parameter key into a string.** `$sscanf` with `%s` into a `string` variable left it empty, and `string` has no `getc` there. The key is read into a 256-bit vector and compared with string literals.
+
+**The first planted slip in the closing path was not caught.** Closing inverters that take the first delay stage's outputs in place of the second's moved the residual zero to -0.62 step at ss_cold (`tdc_zero`, scratch copy), which by the budget's 0.435 of the residual step leaves the ENOB near 4.76 bits, above the row. Taken from the replica stage, the same slip moved the residual to -2.39 step and the model's ENOB at ss_cold to 3.41 bits (`signoff sim ... model --corner ss_cold`, scratch copy), which is the planted fault `window_closed_from_replica`.
 
 ## Crossings
 
