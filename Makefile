@@ -13,7 +13,7 @@ COSIM_MODEL := build/rtl/ramtick_cosim.inc
 BENCH_VVP   := build/logic/ramtick_logic_tb.vvp
 BENCH_LOG   := build/logic/ramtick_logic_tb.log
 
-.PHONY: logic logic-test test ramp signoff layout layout-plot crossings
+.PHONY: logic logic-test test ramp signoff layout layout-plot crossings flow
 
 # Build the logic for d_cosim
 logic: $(COSIM_VVP) $(COSIM_MODEL)
@@ -84,6 +84,11 @@ layout-plot: layout
 crossings: logic layout
 	@echo "crossings: six benches at five corners, two at a time"
 	$(PYTHON) benches/crossings/run_crossings.py --jobs 2
+
+# Place and route the logic with the stock flow, then time it at the slow and fast Liberty
+flow:
+	@echo "flow: stock OpenROAD flow of the logic into build/flow, about 2 minutes"
+	$(PYTHON) flow/logic_flow.py
 
 # Run the whole sign-off
 signoff: logic layout
