@@ -16,6 +16,28 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 **ngspice hangs when the compiled logic is missing.** d_cosim lowercases its `sim_args` and does not expand `$ROOT` there, and ngspice never returns when the file cannot be opened. Every deck includes a model card from the build folder, so a missing build stops ngspice at parse time, and copies the compiled logic into its run folder before the transient.
 
+**The stock flow's first floorplan was too small.** Global placement stopped at 217 % utilization in a 65 um square core. Synthesis gives 471 cells and 7618 um², 44 % of it in the 69 flip-flops, mostly the two 11-bit Johnson counters and their captures. The die is now 160 um square with a 125 um core, 55 % full after routing (`make flow`).
+
+**Lap clock trees timed without their wires.** In the first routed design, read_spef found none of the nets of the two lap clock trees (`STA-1650 ... net clkbuf_0_tap\[0\]_regs not found`), so the counters were timed without those wires. CTS names its buffers and nets after the clock nets `tap[0]` and `tap[4]`, and the flow's SPEF does not match those bracketed names back to the design. `flow/post_cts.tcl` renames them as soon as the tree is built, and `flow/logic_flow.py` fails if any driver other than the unread taps and CTS's dummy loads lacks its wires.
+
+**ring_rst late for a window at 0.9 ns.** With ring_rst required within 0.79 ns of its clock edge (0.9 ns, the earliest core edge in the architecture's conversion timing, less the kit buffer), the routed logic missed by 0.51 ns at the slow Liberty, where the clock tree alone takes 0.52 ns. The earliest core edges measured on the extracted pair are much later: 2.242 ns at ss_cold, 2.325 ns at ss_hot, 1.760 ns at ff_cold and 1.846 ns at ff_hot (`vcdu_gain`, no mismatch). The SDC now takes the earlier edge of the matching pair of transistor corners, less the kit buffer (0.107 ns at ss_cold, 0.053 ns at ff_hot, scratch deck of `gro_tdc`) and 0.3 ns for mismatch. This gives 1.835 ns at the slow Liberty and 1.407 ns at the fast one, and in the routed design ring_rst leaves the logic within 1.45 ns and 0.60 ns (`flow/sta.tcl`).
+
+**Counters late at the capture at the slow Liberty.** Each counter must reach its capture flip-flop within 0.4 ns of the falling clock edge, counted from its own lap clock edge, and at the slow Liberty the flip-flop's clock-to-output (0.31 ns) and setup (0.21 ns) already take more. The capture clock's own delay through its tree is what makes up the difference.
+
+| Clock tree | Lap clock at the counters | clk at the captures | Slack at the slow Liberty |
+|---|---|---|---|
+| stock, three buffers for the lap clocks, two for clk | 0.61 ns | 0.44 ns | -0.298 ns |
+| `-no_insertion_delay`, two and two | 0.37 ns | 0.44 ns | -0.047 ns |
+| and a buffer every 50 um, two and three | 0.39 ns | 0.52 ns | +0.017 ns |
+
+The third buffer of the lap clocks was CTS's split between the counters and the capture flip-flop's data pin on the same net, which `-no_insertion_delay` leaves out. The shorter buffer distance gives the spread-out clk tree one level more than the compact lap clock trees. Clusters of 3 instead of 4 changed nothing. The figures come from `flow/sta.tcl` on each routed design, with the 5 % derate.
+
+**done and sign missed hold at the slow Liberty.** Their first minimum input delay, 0.248 ns after the falling edge (a 0.1 ns bound on ring_rst and 0.148 ns from ring_rst to sign falling at ff_hot), missed hold by 0.08 ns at the slow Liberty, where the clock reaches their capture flip-flops 0.48 ns after the edge, and the flow's repair left it ("Unable to repair all hold checks within margin"). ring_rst is launched by the same edge through the same tree, so the bound now follows the Liberty corner, 0.8 ns at the slow one and 0.35 ns at the fast one, and a minimum output delay on ring_rst holds it (1.16 ns and 0.49 ns in the routed design). The analog delay is now the smaller of the fast pair, 0.142 ns at ff_cold.
+
+**Reset timed through the clears.** With OpenSTA's preset and clear arcs on, to time the counters' clear by ring_rst against the capture, the timing also followed reset_n through the clears of the two toggle flip-flops to ring_rst, at -0.53 ns at the slow Liberty. reset_n only falls together with rst_n, asynchronously, so that path never occurs. The arcs stay off in `flow/sta.tcl`. In a scratch session with them on, the counters' clear reached the capture flip-flops 0.35 ns after their hold at the fast Liberty.
+
+**Lap clock activity for the power estimate.** OpenSTA refuses `set_power_activity` on a clock port (STA-0310) and takes a clock's activity from its period. With `-activity`, it counts against the fastest clock whatever `-clock` names. `flow/power.tcl` therefore gives the lap clocks the mean period of a running ring over 4 ns of every 10 ns, and the data inputs densities per ns.
+
 ## Ring oscillator TDC
 
 **Stage at 85 ps with output-side window switches.** The first ring put each main inverter's window switch in series between the transistor and the output, as wide as the main device, so that no node is shared between stages. The loaded stage came to 85.1 ps at ss_cold and 86.3 ps at ss_hot (`ring_stage`), against 58 ps. The same stage with the switches shorted was 41 ps. Wider or narrower switches, other P/N ratios and halved main devices were all slower, because a switch next to the output adds its drain to the output load. The switches were moved to the rail side, one private pair per inverter at twice the main width, so that their drains load only the private node and the device driven by the ring sits next to the output. The stage is now 51.0 ps at ss_cold, 50.6 ps at ss_hot, 32.6 ps at tt, 22.5 ps at ff_cold and 23.8 ps at ff_hot (`ring_stage`, schematic). Three times the main width gave 46.0 ps at ss_cold but left only 20.3 ps at ff_cold and upset the start-stop balance, so twice was kept.
