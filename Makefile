@@ -16,7 +16,7 @@ MODEL_BENCH_RUN     := build/logic/model_bench
 MODEL_BENCH_FIGURES := $(MODEL_BENCH_RUN)/figures.txt
 
 .PHONY: logic logic-test logic-model-test test ramp signoff layout layout-plot crossings \
-        model-records plots
+        model-records plots flow
 
 # Build the logic for d_cosim
 logic: $(COSIM_VVP) $(COSIM_MODEL)
@@ -110,6 +110,11 @@ model-records:
 plots:
 	@echo "plots: writing the datasheet's curves in doc/"
 	/usr/bin/python3 doc/plots/datasheet_plots.py
+
+# Place and route the logic with the stock flow, then time it at the slow and fast Liberty
+flow:
+	@echo "flow: stock OpenROAD flow of the logic into build/flow, about 2 minutes"
+	$(PYTHON) flow/logic_flow.py
 
 # Run the whole sign-off
 signoff: logic layout
