@@ -106,10 +106,10 @@ model-records:
 	$(PYTHON) benches/model/records.py
 
 # Draw the datasheet's curves in doc/ from the last sign-off and the model records
-# matplotlib comes from the system Python (Debian's python3-matplotlib).
+# matplotlib comes from Debian's python3-matplotlib, which .ci/setup installs.
 plots:
 	@echo "plots: writing the datasheet's curves in doc/"
-	/usr/bin/python3 doc/plots/datasheet_plots.py
+	$(PYTHON) doc/plots/datasheet_plots.py
 
 # Place and route the logic with the stock flow, then time it at the slow and fast Liberty
 flow:
