@@ -62,3 +62,17 @@ def test_one_results_block():
     assert datasheet_tables.replace_between(text, block) == "a\n" + block + "\nb\n"
     with pytest.raises(TableError, match="exactly one"):
         datasheet_tables.replace_between("no block", block)
+
+
+def test_equal_values_name_every_corner(tmp_path):
+    path = write(tmp_path, "missing_codes,tt,0,,schematic\nmissing_codes,ss_cold,0,,schematic\n")
+    rows = [("missing_codes", "Missing codes", "0", "adc_ramp", "extracted")]
+    lines = datasheet_tables.table(rows, datasheet_tables.read_values(path), "test run")
+    assert lines[-1] == "| Missing codes | 0 |  | 0 at all 2 corners |  | extracted | `adc_ramp` |"
+
+
+def test_single_table_needs_one_value(tmp_path):
+    path = write(tmp_path, "logic_route,tt,0,,configured\nlogic_route,ss_cold,1,,configured\n")
+    rows = [("logic_route", "Route violations", "0", "logic_flow", "routed logic")]
+    with pytest.raises(TableError, match="no single value"):
+        datasheet_tables.single_table(rows, datasheet_tables.read_values(path), "test run")

@@ -109,10 +109,23 @@ def table(rows, values, run):
         if len(values[row]) == 1:
             only = next(iter(values[row]))
             cells = ["", number(high) + ("" if only == "tt" else f" ({only})"), ""]
+        elif low == high:
+            cells = ["", f"{number(high)} at all {len(values[row])} corners", ""]
         else:
             cells = [f"{number(low)} ({low_corner})", "" if typical is None else number(typical),
                      f"{number(high)} ({high_corner})"]
         lines.append(f"| {words} | {limit} | " + " | ".join(cells) + f" | {view} | `{bench}` |")
+    return lines
+
+
+def single_table(rows, values, run):
+    """Rows that have one value and no corner."""
+    lines = ["| Row | Limit | Value | View | Bench |", "|---|---|---|---|---|"]
+    for row, words, limit, bench, view in rows:
+        if row not in values or len(values[row]) != 1:
+            raise TableError(f"{run} has no single value for row {row}")
+        value = next(iter(values[row].values()))
+        lines.append(f"| {words} | {limit} | {number(value)} | {view} | `{bench}` |")
     return lines
 
 
@@ -132,7 +145,7 @@ def results(values, pair_values, records, run):
         lines += ["", "The longer records on the model (`make model-records`), from the same run's parameters:", ""]
         lines += [f"- {line}" for line in records]
     lines += ["", "### Logic", ""]
-    lines += table(LOGIC_ROWS, values, run)
+    lines += single_table(LOGIC_ROWS, values, run)
     lines += ["", END]
     return lines
 

@@ -14,11 +14,13 @@ Ramtick is a hard IP on IHP SG13G2 that measures a differential voltage 100 mill
                                                 └──────────────────────┘  ring_rst   └────────────────┘
 ```
 
-On each rising clock edge both cores start equal ramps on their MIM capacitors. A core's output rises when its ramp crosses its own input, so the time between the two output edges is proportional to `vinp - vinn`. The ring starts at the first core edge. The second core edge releases a replica of the ring's start-up, and the window closes a time T0 after that edge, so that even two nearly equal edges give a window several stages long and the start-up loss is the same in every window. At the falling clock edge the logic reads the frozen ring phase, the lap count, the sign and whether the ring froze in time (`done`). The count is `16 * laps + phase`; the logic removes the four phases that T0 adds and reads what lies below zero as zero, so the magnitude is `max(16 * laps + phase - 4, 0)`. A negative lap count, which only a missed counter edge can give, sets `over`. The code is `sign ? ~magnitude : magnitude` and appears at the next rising edge, so codes 0 and -1 lie either side of zero, each one step wide.
+On each rising clock edge both cores start equal ramps on their MIM capacitors. A core's output rises when its ramp crosses its own input, so the time between the two output edges is proportional to `vinp - vinn`. The ring starts at the first core edge. The second core edge releases a replica of the ring's start-up, and the window closes a time T0 after that edge, so that even two nearly equal edges give a window several stages long and the start-up loss is the same in every window. At the falling clock edge the logic reads the frozen ring phase, the lap count, the sign and whether the ring froze in time (`done`). The count is `16 * laps + phase`; the logic removes the four phases that T0 adds and reads what lies below zero as zero, so the magnitude is `max(16 * laps + phase - 4, 0)`. A negative lap count, which only a missed counter edge can give, sets `over`. The code is `sign ? ~magnitude : magnitude` and appears at the next rising edge, so codes 0 and -1 lie either side of zero, each one step wide. `rst_n` clears the logic at once and is released through two flip-flops on `clk`.
+
+The [datasheet](doc/datasheet.md) is the user guide: operating conditions, ports and timing, power, the results of each view over the corners, and the main curves.
 
 ## Results
 
-Unless a row says otherwise, the figures come from one whole sign-off run, `signoff run signoff/ramtick.toml` on 8 cores, as `.ci/run` calls it on a clean clone of commit 6db8ac8 (2026-12-21). Every bench that uses `vcdu_pair` simulates the netlist extracted from its drawn layout (`build/layout/vcdu_pair.gds`, wire capacitance only), with the wires from the pair to the TDC as 10 fF estimates. `gro_tdc` is not drawn and is simulated from its schematic. The Wilson loop bench opens the loop inside `vcdu_core`, so it stays on the schematic. Worst is the corner that comes nearest to the limit, over the five corners of the specification and the project's sixth corner `ss_cold_cap_bcs` (slow transistors at 1.08 V and 0 C with the smallest MIM).
+Unless a row says otherwise, the figures come from one whole sign-off run, `signoff run signoff/ramtick.toml` on 8 cores, as `.ci/run` calls it on a clean clone of commit 1be1af6 (2026-12-21). It ended in `SIGNOFF PASS`. Every bench that uses `vcdu_pair` simulates the netlist extracted from its drawn layout (`build/layout/vcdu_pair.gds`, wire capacitance only), with the wires from the pair to the TDC as 10 fF estimates. `gro_tdc` is not drawn and is simulated from its schematic. The Wilson loop bench opens the loop inside `vcdu_core`, so it stays on the schematic. Worst is the corner that comes nearest to the limit, over the five corners of the specification and the project's sixth corner `ss_cold_cap_bcs` (slow transistors at 1.08 V and 0 C with the smallest MIM).
 
 | Row | Limit | Worst | Range over corners | View | Bench |
 |---|---|---|---|---|---|
@@ -31,9 +33,14 @@ Unless a row says otherwise, the figures come from one whole sign-off run, `sign
 | Missing codes | 0 | 0 | 0 at every corner | extracted `vcdu_pair`, schematic `gro_tdc` | `adc_ramp` |
 | Code steps against the ramp | 0 at tt | 0 | 0 at every corner | extracted `vcdu_pair`, schematic `gro_tdc` | `adc_ramp` |
 | Supply power at 1.2 V, 27 C, tt | at most 1.2 mW | 0.807 mW | | extracted `vcdu_pair`, schematic `gro_tdc` | `power` |
-| ENOB near Nyquist at the slow corners | at least 4.5 bits | not measured, the model is not built yet | | | |
-| Model time gain against the transistors | within 5 % | not measured, the model is not built yet | | | |
-| Logic bench, reset, route and slack rows | | not measured, the bench around the model and the flow are not built yet | | | |
+| ENOB at 49.71 MHz, -0.5 dBFS, ss_cold and ss_hot | at least 4.5 bits | 5.21 bits (ss_cold) | 5.21 to 5.26 | model | `model` |
+| ENOB (stretch) | at least 4.8 bits | 5.21 bits (ss_cold), met | 5.21 to 5.26 | model | `model` |
+| Model time gain against the two-core sweep of `vcdu_gain` | within 5 % | 0.79 % (ss_hot) | 0.03 to 0.79 | model against extracted `vcdu_pair` | `model` |
+| Failures of the self-checking bench around the model | 0 | 0 | 7231 conversions checked | RTL and model in Icarus | `logic_bench` |
+| Unknown outputs after reset | 0 | 0 | 150 reset cases | RTL and model in Icarus | `logic_bench` |
+| Route violations | 0 | 0 | | logic routed by the kit's stock flow | `logic_flow` |
+| Setup and hold slack at the slow Liberty, 5 % derate | at least 0 ns | setup +0.062 ns | hold +0.292 ns | routed logic | `logic_flow` |
+| Setup and hold slack at the fast Liberty, 5 % derate | at least 0 ns | setup +0.101 ns | hold +0.122 ns | routed logic | `logic_flow` |
 | Time gain within ±15 % of 5.0 ps/mV (stretch) | ±15 % | -23.6 % (ff_cold), missed | -23.6 to +2.8 | extracted `vcdu_pair` | `vcdu_gain` |
 
 The project adds rows of its own where a budget or a repair needs watching.
@@ -52,13 +59,13 @@ The project adds rows of its own where a budget or a repair needs watching.
 | Codes at ss_cold_cap_bcs | at least 35 | 36 | | extracted `vcdu_pair`, schematic `gro_tdc` | `adc_ramp` |
 | Conversions with one input stepped out of range that neither follow their sweep nor set `over` (tt, ss_cold, ss_hot) | 0 | 0 | 0 at all three | extracted `vcdu_pair`, schematic `gro_tdc` | `over_range` |
 
-The codes per corner are 54 at tt, 40 at ss_cold and ss_hot, 68 at ff_cold, 64 at ff_hot and 36 at ss_cold_cap_bcs. The residual zero offset ρ leaves codes 0 and -1 each `1 - ρ` steps wide, 0.97 to 1.07 steps over the corners. The power does not include the co-simulated logic.
+The model's noise term is an estimate from `.noise` on each core's amplifier (schematic), 0.18 to 0.22 mV rms for the pair over the corners. The codes per corner are 54 at tt, 40 at ss_cold and ss_hot, 68 at ff_cold, 64 at ff_hot and 36 at ss_cold_cap_bcs. The residual zero offset ρ leaves codes 0 and -1 each `1 - ρ` steps wide, 0.97 to 1.07 steps over the corners. The power does not include the co-simulated logic. The flow estimates the logic at 1.449 mW at the typical Liberty with the ring running one 1 ns window in every 10 ns, so the whole IP comes to about 2.26 mW (datasheet, "Power").
 
-`signoff run signoff/vcdu_pair.toml` judges the drawn pair alone: zero DRC errors, an LVS match with the schematic, and its ramp current within 0.27 % from 0 to 0.40 V at tt, ss_cold and ff_hot on the extracted netlist. It ends in `SIGNOFF PASS`, with its planted layout fault caught by LVS. The two circuit faults of `signoff/ramtick.toml` are caught by `time_gain` and `core_slope_flat`.
+`signoff run signoff/vcdu_pair.toml` judges the drawn pair alone: zero DRC errors, an LVS match with the schematic, and its ramp current within 0.27 % from 0 to 0.40 V at tt, ss_cold and ff_hot on the extracted netlist. It ends in `SIGNOFF PASS`, with its planted layout fault caught by LVS. The four planted faults of `signoff/ramtick.toml` are each caught: a Wilson gate wired to its drain by `time_gain`, narrow amplifier tails by `core_slope_flat`, the TDC's window closed from the replica stage by `enob` (3.41 bits at ss_cold, scratch run), and the decoder taking its laps from the counter at the wavefront by `logic_bench`.
 
 The same rows at the crossings of the specification's ranges (ss at 1.32 V and 0 C, ff at 1.08 V and 100 C, ff at 1.08 V and 0 C with the largest MIM, tt with the smallest and the largest MIM) are in the design notes, section "Crossings", from `make crossings`. All rows are met there except one frozen-ring read at ss, 1.32 V, 0 C, which `signoff/pending` lists, and the stretch row on the time gain's spread, missed at ff, 1.08 V, 100 C (-18.0 %) and at tt with the smallest MIM (-19.7 %) as it is at the fast corners.
 
-The real-number model, the logic's self-checking bench and flow, two of the planted faults and the datasheet are not built yet. `signoff/pending` lists them, with every row that waits for them, and the verdict of `signoff/ramtick.toml` is therefore `SIGNOFF OPEN`.
+`signoff/pending` holds one item, the frozen-ring read at the crossing ss, 1.32 V, 0 C, which three recorded attempts did not mend without breaking another row (design notes, "Ring oscillator TDC"). It is not a row of either sign-off configuration, so both end in `SIGNOFF PASS`.
 
 ### Run time
 
@@ -67,7 +74,7 @@ The CI run above, `.ci/run` on a clean clone on a machine of 8 cores with an emp
 | Ramp at tt | Accepted time points | Rejected time points | Iterations | Codes |
 |---|---|---|---|---|
 | First build: schematic, Gear, `trtol` 1 (design notes, "Whole-circuit benches") | 102243 | 42577 | 464180 | 54 |
-| This release: extracted `vcdu_pair`, trapezoidal rule, `xtrtol=7` (CI run above) | 47205 (-53.8 %) | 19009 | 257399 (-44.5 %) | 54 |
+| This release: extracted `vcdu_pair`, trapezoidal rule, `xtrtol=7`, first conversion at 30 ns (CI run above) | 47615 (-53.4 %) | 19181 | 259686 (-44.1 %) | 54 |
 
 ## Operating conditions
 
@@ -111,7 +118,7 @@ Every block is a hand-written SPICE subcircuit in `circuit/`, one block a file, 
 | `gro_tdc` | `gro_tdc.spice` | `tdc_front`, eight `gro_stage`, sixteen tap buffers |
 | `tdc_front` | `tdc_front.spice` | start and stop steps from the two core edges, a replica of the ring's start-up that closes the window T0 after the second edge, switch drivers, arbiter for `sign`, `done` raised about 0.4 ns of ring-like delay after the window closes, both held until `ring_rst` |
 | `gro_stage` | `gro_stage.spice` | two clocked main inverters with private rail-side window switches, a minimum cross-coupled keeper on the real rails, reset devices |
-| `ramtick_logic` | `rtl/ramtick_logic.sv` | two Johnson lap counters (taps 0 and 4), phase decoder, removal of the four zero phases with the clamp at zero, code register, `over`, `valid`, `ring_rst` |
+| `ramtick_logic` | `rtl/ramtick_logic.sv` | reset synchronizer, two Johnson lap counters (taps 0 and 4), phase decoder, removal of the four zero phases with the clamp at zero, code register, `over`, `valid`, `ring_rst` |
 
 The Wilson source is the low-voltage form (B. A. Minch, "Low-Voltage Wilson Current Mirrors in CMOS", ISCAS 2007), in which the input node drives the mirror gates and the middle devices sit on the raised gate `vcasc`. The transmission gate is NMOS-dominant, so the Wilson output follows the ramp. This keeps the ramp current within 0.3 % from 0 to 0.40 V at 1.08 V, slow, 0 C, where a PMOS-dominant gate acting as a cascode does not fit. While the clock is low the Wilson current flows to ground through the dummy path, so the source node waits at the ramp's start voltage.
 
@@ -127,7 +134,7 @@ The lap counters are clocked from taps 0 and 4, which belong to different stages
 
 ## Using the project
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and the Icarus shim for `d_cosim`, Icarus Verilog 13, klayout with its Python module, Python 3 with numpy and pytest, and `signoff`, the sign-off tool that the project needs to judge every figure against the specification (it runs magic and netgen for extraction, DRC and LVS). Only the last line `SIGNOFF PASS` of `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and the Icarus shim for `d_cosim`, Icarus Verilog 13, klayout with its Python module, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` (platform ihp-sg13g2), Python 3 with numpy, pytest and matplotlib, and `signoff`, the sign-off tool that the project needs to judge every figure against the specification (it runs magic and netgen for extraction, DRC and LVS). Only the last line `SIGNOFF PASS` of `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 To set up a fresh machine and pass the tests, run:
 
@@ -135,21 +142,23 @@ To set up a fresh machine and pass the tests, run:
 bash .ci/run
 ```
 
-It installs the packages it uses, builds the logic, runs `make test` (the logic testbench and the Python tests), draws the layout, prints `signoff/pending` and runs both sign-off configurations. To set up a fresh machine and run the main job, the full-scale ramp at tt on the extracted pair with the logic co-simulated, and print its codes, run:
+It installs the packages it uses, builds the logic, runs `make test` (the directed logic testbench, the bench around the model and the Python tests), draws the layout, prints `signoff/pending` and runs both sign-off configurations. To set up a fresh machine and run the main job, the full-scale ramp at tt on the extracted pair with the logic co-simulated, and print its codes, run:
 
 ```
 bash .ci/ramp
 ```
 
-The ramp at tt took 581 s of ngspice's analysis time when run alone (design notes, "Whole-circuit benches"); `make ramp` runs it once the machine is set up. `make test` alone takes under a minute. To run one bench at one corner while you work, use `signoff sim signoff/ramtick.toml BENCH --corner CORNER --samples 0`. `make crossings` runs each block's shortest bench once at the crossing corners, from `benches/crossings/crossings.toml`, which CI does not run, and writes the table in the design notes, two runs at a time.
+The ramp at tt took 581 s of ngspice's analysis time when run alone (design notes, "Whole-circuit benches"); `make ramp` runs it once the machine is set up. `make test` alone takes about a minute. To run one bench at one corner while you work, use `signoff sim signoff/ramtick.toml BENCH --corner CORNER --samples 0`. `make flow` runs the logic through the kit's stock OpenROAD flow and its timing at both Liberty corners (about 2 minutes). After a whole sign-off, `make model-records` runs the longer records on the model (DNL and INL, spectra at four frequencies, ENOB at every corner) and `make plots` redraws the datasheet's curves, and `doc/plots/datasheet_tables.py --run "..."` rewrites its results tables from the run. `make crossings` runs each block's shortest bench once at the crossing corners, from `benches/crossings/crossings.toml`, which CI does not run, and writes the table in the design notes, two runs at a time.
 
 | Folder | Contents |
 |---|---|
 | `circuit/` | SPICE subcircuits, one block a file |
 | `layout/` | the drawing script of `vcdu_pair` and the script of its picture |
 | `rtl/` | conversion logic and its `d_cosim` wrapper |
-| `benches/` | ngspice testbenches, their scripts in `post/`, the shared logic hookup in `common/`, the crossings' configuration and runner in `crossings/` |
+| `model/` | real-number model of the converter and its conversion run |
+| `flow/` | the logic's stock-flow configuration, constraints and script |
+| `benches/` | ngspice testbenches, their scripts in `post/`, the shared logic hookup in `common/`, the model's block runs and figures in `model/`, the logic bench's runner in `logic/`, the crossings' configuration and runner in `crossings/` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `tests/` | logic testbench, Python tests, their cases, planted faults |
-| `doc/` | design review, design notes, layout picture |
+| `tests/` | logic testbenches, Python tests, their cases, planted faults |
+| `doc/` | datasheet and its curves, design review, design notes, layout picture, the scripts of the curves and tables in `plots/` |
 | `.ci/` | `run` (CI), `ramp` (main job), `setup` (packages and tool checks for both) |
