@@ -74,7 +74,16 @@ The third buffer of the lap clocks was CTS's split between the counters and the 
 
 **`ring_freeze` read too early at the crossings.** At the crossing corners (`make crossings`) the bench first reported 18 bad reads at ff, 1.08 V, 100 C, and 2 at ss, 1.32 V, 0 C and at ff, 1.08 V, 0 C with the largest MIM. The bench read the taps a fixed 0.8 ns after the stop edge and checked the flags 1.5 ns after `ring_rst` rose, both set for ff_hot. At ff, 1.08 V every stop failed the flag check, because the replica and the `done` delay took about 1.5 ns to follow `ring_rst`, where the clock-low phase gives them 5 ns. The other bad reads came from a first read taken while a stage caught mid-swing was still settling, because the stop path with T0 takes longer there than at ff_hot. The bench now reads the taps 0.5 ns after the window closes, which is the settling time the conversion timing allows, and checks that the flags are clear just before the next start. All stops then read clean at both ff crossings and at ff_hot.
 
-**A stage caught mid-swing at ss, 1.32 V, 0 C.** One of the 18 stops of `ring_freeze` at that crossing leaves a stage in mid-swing, whose tap crosses half the supply only 0.93 ns after the window closed (scratch run). A read 0.5 ns after the window closes then gives one phase less than the read 4 ns later. The logic takes its laps from the counter away from the wavefront, so such a read is off by one phase and never by a lap, as a stage caught mid-swing allows. This is not mended. It stands in `signoff/pending`.
+**A stage caught mid-swing at ss, 1.32 V, 0 C.** One of the 18 stops of `ring_freeze` at that crossing leaves a stage in mid-swing, whose tap crosses half the supply only 0.93 ns after the window closed (scratch run). A read 0.5 ns after the window closes then gives one phase less than the read 4 ns later. The logic takes its laps from the counter away from the wavefront, so such a read is off by one phase and never by a lap, as a stage caught mid-swing allows. A stage frozen nearer its balance point takes longer still, so no keeper settles every stop in a bounded time. Three stronger keepers were tried in scratch copies of `gro_stage`, each with its start-pattern reset scaled to overpower it, and none went into the design:
+
+| Keeper and reset (each side) | Bad reads at ss, 1.32 V, 0 C | Bad reads at ff_hot | Stage at ss_cold, ss_hot (ps) | Stage at ff_cold, ff_hot (ps) | Codes at ss_cold_cap_bcs |
+|---|---|---|---|---|---|
+| as built: 0.15 um keeper, 0.3 um reset | 1 | 0 | 51.0, 50.6 | 22.4, 23.8 | 36 |
+| 0.3 um keeper, 0.6 um reset | 0 | 0 | 54.1, 53.8 | 23.8, 25.2 | 34 |
+| 0.45 um keeper, 0.9 um reset | 0 | 1 | 57.1, 56.8 | 25.2, 26.7 | 32 |
+| 0.3 um keeper in two fingers, 0.6 um reset in two | 1 | 0 | 52.4, 52.3 | 23.3, 24.8 | 34 |
+
+The first attempt kept every residual zero within its rows (-0.121 step at ff_hot to -0.035 step at tt, `tdc_zero` at the six corners), but each keeper slows the ring, and with the smallest MIM the ramp then gives 34 codes against the 35 of `ramp_codes_margin`. The figures come from `signoff sim` of `ring_freeze` (the crossing from `benches/crossings/crossings.toml`), `ring_stage`, `tdc_zero` and `adc_ramp` on the scratch copies, with `vcdu_pair` extracted. The case stands in `signoff/pending` with these attempts, and the best figure is the design as built, one bad read in 18 at that crossing with every row met.
 
 **`tdc_zero` missed its far transition at ff, 1.08 V, 0 C.** The search bracketed the transition above the far gap by one step guess, 32.3 ps from the coarse counts, where the true step there is 33.2 ps, and the bracket held no transition. The bracket is now one and a half step guesses wide.
 
