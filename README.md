@@ -69,7 +69,7 @@ The same rows at the crossings of the specification's ranges (ss at 1.32 V and 0
 
 ### Run time
 
-The CI run above, `.ci/run` on a clean clone on a machine of 8 cores with an empty HOME, took 18 minutes 28 seconds of wall time and 125 core-minutes of user and system time (`/usr/bin/time -v`). The whole-circuit ramp is the longest bench. Its cost is counted in ngspice's own figures (`rusage all` at the end of `benches/adc_ramp.sp`), so that it does not depend on the machine:
+The CI run above, `.ci/run` on a clean clone on a machine of 8 cores with an empty HOME, took 59 minutes 8 seconds of wall time and 313 core-minutes of user and system time (`/usr/bin/time -v`), while a second job of up to four ngspice runs shared the machine (load average 10 to 13), so both figures are high. The ramp at tt alone took 1699 s of ngspice's analysis time there against 581 s on an idle machine. The run before the model, the logic bench and the flow were added (commit 6db8ac8, idle machine) took 18 minutes 28 seconds and 125 core-minutes. Alone at ss_cold, the model bench takes 2 minutes 22 seconds of wall time and 6.1 core-minutes, the flow 1 minute 49 seconds, and the logic bench half a minute, so the work of this release comes to about 180 core-minutes on an idle machine, 90 minutes of two cores. The whole-circuit ramp is the longest bench. Its cost is counted in ngspice's own figures (`rusage all` at the end of `benches/adc_ramp.sp`), so that it does not depend on the machine:
 
 | Ramp at tt | Accepted time points | Rejected time points | Iterations | Codes |
 |---|---|---|---|---|
