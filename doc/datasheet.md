@@ -58,7 +58,7 @@ where `sign` is high when `vinp` lies below `vinn`. An ideal converter of LSB q 
 |---|---|
 | 0 | conversion starts, `ring_rst` falls through the logic |
 | 1.7 to 3.5 ns | core edges over the input range, all corners |
-| up to about 3.7 ns | ring frozen at the slow corners (latest core edge 3.42 ns over 40 mismatch samples, `vcdu_window`, and T0 of about 0.23 ns), `done` about 0.45 ns later |
+| up to about 4.1 ns | ring frozen at the slow corners (latest core edge 3.42 ns over 40 mismatch samples, `vcdu_window`, and 0.63 ns from a core edge through the stop path and T0 at ss_cold, scratch run on `gro_tdc`), `done` about 0.45 ns later |
 | 5 ns | falling edge, the logic captures the ring and raises `ring_rst` |
 | 10 ns | `code`, `over` and `valid` of this conversion change at the next rising edge |
 

@@ -74,16 +74,26 @@ The third buffer of the lap clocks was CTS's split between the counters and the 
 
 **`ring_freeze` read too early at the crossings.** At the crossing corners (`make crossings`) the bench first reported 18 bad reads at ff, 1.08 V, 100 C, and 2 at ss, 1.32 V, 0 C and at ff, 1.08 V, 0 C with the largest MIM. The bench read the taps a fixed 0.8 ns after the stop edge and checked the flags 1.5 ns after `ring_rst` rose, both set for ff_hot. At ff, 1.08 V every stop failed the flag check, because the replica and the `done` delay took about 1.5 ns to follow `ring_rst`, where the clock-low phase gives them 5 ns. The other bad reads came from a first read taken while a stage caught mid-swing was still settling, because the stop path with T0 takes longer there than at ff_hot. The bench now reads the taps 0.5 ns after the window closes, which is the settling time the conversion timing allows, and checks that the flags are clear just before the next start. All stops then read clean at both ff crossings and at ff_hot.
 
-**A stage caught mid-swing at ss, 1.32 V, 0 C.** One of the 18 stops of `ring_freeze` at that crossing leaves a stage in mid-swing, whose tap crosses half the supply only 0.93 ns after the window closed (scratch run). A read 0.5 ns after the window closes then gives one phase less than the read 4 ns later. The logic takes its laps from the counter away from the wavefront, so such a read is off by one phase and never by a lap, as a stage caught mid-swing allows. A stage frozen nearer its balance point takes longer still, so no keeper settles every stop in a bounded time. Three stronger keepers were tried in scratch copies of `gro_stage`, each with its start-pattern reset scaled to overpower it, and none went into the design:
+**A stage caught mid-swing at ss, 1.32 V, 0 C.** One of the 18 stops of `ring_freeze` at that crossing leaves a stage in mid-swing, whose tap crosses half the supply only 0.93 ns after the window closed (scratch run). A read 0.5 ns after the window closes then gives one phase less than the read 4 ns later. The logic takes its laps from the counter away from the wavefront, so such a read is off by one phase and never by a lap, as a stage caught mid-swing allows. It stands in `signoff/pending`.
 
-| Keeper and reset (each side) | Bad reads at ss, 1.32 V, 0 C | Bad reads at ff_hot | Stage at ss_cold, ss_hot (ps) | Stage at ff_cold, ff_hot (ps) | Codes at ss_cold_cap_bcs |
-|---|---|---|---|---|---|
-| as built: 0.15 um keeper, 0.3 um reset | 1 | 0 | 51.0, 50.6 | 22.4, 23.8 | 36 |
-| 0.3 um keeper, 0.6 um reset | 0 | 0 | 54.1, 53.8 | 23.8, 25.2 | 34 |
-| 0.45 um keeper, 0.9 um reset | 0 | 1 | 57.1, 56.8 | 25.2, 26.7 | 32 |
-| 0.3 um keeper in two fingers, 0.6 um reset in two | 1 | 0 | 52.4, 52.3 | 23.3, 24.8 | 34 |
+**Why a stage caught mid-swing settles slowly at ss, 1.32 V, 0 C.** In a rerun of the failing stop of `ring_freeze` (scratch run, schematic), both outputs of stage 5 sit at 0.65 V 50 ps after the window closes. Tap 5 crosses half the supply 0.91 ns after the close with the bench's own time step and 0.73 ns with a 1 ps step limit, because so near the balance point the error of one time step is as large as the imbalance the stop left. Only the keeper pulls the two outputs apart, and their difference grows by a factor of e every 410 to 430 ps between 20 and 320 mV. At a gate drive of 0.65 V the minimum keeper devices give 41 uS (NMOS) and 19 uS (PMOS) at ss, 0 C, against an output loaded by the main drains, the next stage's gates and the private switch node behind the main device that is left on. At ff_hot a caught stage regenerates with a time constant of 190 to 215 ps (scratch run).
 
-The first attempt kept every residual zero within its rows (-0.121 step at ff_hot to -0.035 step at tt, `tdc_zero` at the six corners), but each keeper slows the ring, and with the smallest MIM the ramp then gives 34 codes against the 35 of `ramp_codes_margin`. The figures come from `signoff sim` of `ring_freeze` (the crossing from `benches/crossings/crossings.toml`), `ring_stage`, `tdc_zero` and `adc_ramp` on the scratch copies, with `vcdu_pair` extracted. The case stands in `signoff/pending` with these attempts, and the best figure is the design as built, one bad read in 18 at that crossing with every row met.
+Single-conversion scratch decks with the bench's sources and drivers located every phase boundary of one lap to 0.02 ps of stop time, reading the taps 0.5 ns and 4 ns after the window closes. A stop that comes Δ after a boundary settles about 0.50 ns − 0.24 ns × ln(Δ / 1 ps) after the close (fit over 198 stops). The read at 0.5 ns therefore misses the stops that come within 0.59 to 1.37 ps after a boundary. That is 15.3 ps of a 505 ps lap, so 3.0 % of all stops read one phase low, and 0.54 of 18 evenly spread stops are expected to. Of the 18 stops of the bench only the failing one reads differently at 0.5 ns and at 4 ns, so a read at about 1 ns would pass them all. No read time passes every stop, because a stop on the balance point never settles. By the fit, a read 1.5 ns after the close would leave about 0.016 ps at each boundary, which makes a miss among 18 stops about a 1 % event. The `ring_freeze_reads` row at ff_hot rests on where its stops fall in the same way. A stop with a 240 ps gap at ff_hot reads phase 13 at 0.5 ns and 14 at 4 ns (scratch run).
+
+Only the caught stage is undecided, so `tap[7:0]`, which the logic reads, gives phase k or k + 1. The invalid early reads of the bench come from a stage whose two taps, k and k + 8, read alike. The decoder takes the laps from the counter half a lap away from the wavefront, so both readings give adjacent counts. An early read therefore moves that code transition by the missed window, at most 1.4 ps or 0.04 step at this corner, and never costs a lap. Whether the capture flip-flops of the logic resolve a tap that sits near half the supply at the falling edge was not simulated.
+
+**Stronger keepers tried, none kept.** Three keeper changes were simulated in scratch copies of the tree in which only `circuit/gro_stage.spice` differed, and none of them went into the design. In each the reset device and its dummy were scaled with the keeper PMOS, so that reset still overpowers it. The bench figures come from `signoff sim` of one bench at one corner, with the schematic TDC and, where a bench uses it, the drawn pair. The time constant is the growth rate of the caught stage's difference at ss, 1.32 V, 0 C, and the missed windows are summed over the 16 boundaries of a lap as above (scratch runs).
+
+| Run | Keeper devices | Reset and dummy | `ring_freeze` bad reads at ss_1v32_cold and ff_hot | `ring_stage` at ss_cold, ss_hot, ff_cold and ff_hot, ps | `tdc_zero` rho_worst at ss_cold, ss_hot, tt, ff_cold, ff_hot and ss_cold_cap_bcs, steps | `adc_ramp` codes at ss_cold_cap_bcs | Time constant, ps | Missed windows per lap, ps |
+|---|---|---|---|---|---|---|---|---|
+| Design as built | 0.15 um | 0.3 um | 1, 0 | 50.97, 50.62, 22.45, 23.76 | -0.042, +0.012, +0.034, -0.022, -0.066, -0.042 | 36 | 410 to 430 | 15.3 |
+| Scratch 1, not kept | 0.3 um | 0.6 um | 0, 0 | 54.12, 53.75, 23.82, 25.22 | -0.091, -0.073, -0.035, -0.096, -0.121, -0.091 | 34 | 360 to 390 | 14.4 |
+| Scratch 2, not kept | 0.45 um | 0.9 um | 0, 1 | 57.12, 56.84, 25.20, 26.71 | -0.166, -0.135, -0.080, -0.155, -0.176, -0.166 | 32 | 225 to 245 | not scanned |
+| Scratch 3, not kept | two 0.15 um fingers | two 0.3 um fingers | 1, 0 | 52.43, 52.29, 23.35, 24.76 | -0.070, -0.042, -0.054, -0.126, -0.111, -0.070 | 34 | 200 to 215 | 6.9 |
+
+Scratch 1 meets every `ring_freeze`, `ring_stage` and `tdc_zero` row but gives 34 codes, one below `ramp_codes_margin`. A single 0.3 um device carries little more than a 0.15 um one at this bias (9 % more transconductance for the NMOS and 31 % for the PMOS in scratch DC runs at ss, 0 C), so the time constant falls by only a tenth. Its missed windows still sum to 14.4 ps of a 537 ps lap, so 0.48 of 18 evenly spread stops are expected to read low, against 0.54 for the design. Its clean crossing comes from where its slower stage puts the 18 stops. Scratch 2 also reads clean at the crossing, but at ff_hot one stop leaves a stage mid-swing at 0.5 ns, where it reads an invalid pattern and later phase 13, although the time constant there falls to 115 to 125 ps (scratch run). Its 57.1 ps stage at ss_cold leaves 32 codes, and its residual of -0.166 step at ss_cold misses the ±0.15 step row. Scratch 3 doubles the keeper's transconductance with two minimum-width fingers, which halves both the time constant and the missed windows at a cost of 1.5 ps of stage at ss_cold. About 0.24 of 18 evenly spread stops are then expected to read low, and one of the bench's 18 does, at the boundary between phases 12 and 13. Its slower stage also leaves 34 codes.
+
+The design keeps its minimum keeper, and the early read stays in `signoff/pending`. The ramp at ss_cold_cap_bcs gives 36 codes with the 51.7 ps step of the design and 34 with the 53.0 ps step of scratch 3, so less than 1.3 ps of stage is left there to spend on the keeper. Scratch 3 spends that much to halve the missed windows, while a miss among 18 stops becomes rare only when they are about 60 times narrower.
 
 **`tdc_zero` missed its far transition at ff, 1.08 V, 0 C.** The search bracketed the transition above the far gap by one step guess, 32.3 ps from the coarse counts, where the true step there is 33.2 ps, and the bracket held no transition. The bracket is now one and a half step guesses wide.
 
