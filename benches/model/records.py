@@ -1,8 +1,6 @@
 """Ramtick long model records: DNL and INL, spectra, ENOB over the corners"""
 
 import argparse
-import glob
-import math
 import os
 import subprocess
 import sys
@@ -16,7 +14,8 @@ sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
 
 from code_records import InputError  # noqa: E402
 import model_figures  # noqa: E402
-from run_model import SINE_AMPLITUDE_MV, SOURCES, read_settings  # noqa: E402
+from model_parameters import ParameterError, read_parameters  # noqa: E402
+from run_model import SINE_AMPLITUDE_MV, SOURCES, wait_all  # noqa: E402
 from tdc_zero import read_zero_phases  # noqa: E402
 
 PARAMETERS = "build/signoff/ramtick/spec/model/{corner}/model_parameters.txt"
@@ -42,12 +41,6 @@ def convert(program, parameters, records, extra):
     command = ["vvp", "-n", program, f"+parameters={parameters}", f"+records={records}",
                f"+zero_phases={read_zero_phases()}", f"+seed={SEED}"] + extra
     return subprocess.Popen(command, cwd=ROOT, stdout=subprocess.DEVNULL)
-
-
-def wait_all(processes):
-    for name, process in processes:
-        if process.wait() != 0:
-            raise InputError(f"the model run for {name} failed")
 
 
 def spectrum_db(codes, cycles):
@@ -115,12 +108,12 @@ def main():
             lines.append(f"spectrum {arguments.corner} {frequency:.2f} MHz: SINAD {sinad:.2f} dB, "
                          f"ENOB {model_figures.enob_bits(sinad):.3f} bits")
         for corner in CORNERS:
-            settings = read_settings(available[corner], ["vdd_v", "temp_c"])
+            _, settings, _ = read_parameters(available[corner])
             codes = [c for _, c, _ in model_figures.read_conversions(os.path.join(folder, f"enob_{corner}.txt"))]
             sinad = model_figures.sinad_db(codes, 509)
             lines.append(f"enob {corner} {settings['vdd_v']:.2f} V {settings['temp_c']:.0f} C: "
                          f"{model_figures.enob_bits(sinad):.3f} bits at 49.71 MHz")
-    except (OSError, InputError, subprocess.CalledProcessError) as failure:
+    except (OSError, InputError, ParameterError, subprocess.CalledProcessError) as failure:
         print(f"records: {failure}", file=sys.stderr)
         return 1
 

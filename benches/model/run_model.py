@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
 
 from code_records import InputError  # noqa: E402
 import model_figures  # noqa: E402
+from model_parameters import ParameterError, read_parameters  # noqa: E402
 from tdc_zero import read_zero_phases  # noqa: E402
 
 SOURCES = ["rtl/ramtick_logic.sv", "model/ramtick_analog.sv", "model/ramtick_model.sv",
@@ -62,7 +63,7 @@ def wait_all(processes):
         if process.wait() != 0:
             failed.append(name)
     if failed:
-        raise InputError(f"{', '.join(failed)} failed, see the logs in the run folder")
+        raise InputError(f"{', '.join(failed)} failed")
 
 
 def main():
@@ -76,7 +77,7 @@ def main():
                      os.path.join(folder, "block_runs.log"))
         wait_all([("block runs", blocks)])
         parameters = os.path.join(folder, "model_parameters.txt")
-        settings = read_settings(parameters, ["stage_ps", "noise_p_mv", "noise_n_mv"])
+        _, settings, _ = read_parameters(parameters)
         reference = read_settings(os.path.join(folder, "reference.txt"), ["gain_ps_per_mv"])
 
         # Compile the model with the logic that the circuit uses
@@ -110,7 +111,7 @@ def main():
         points = model_figures.transitions([c for c in ramp_conversions if not c[2]])
         model_gain = model_figures.gain_from_transitions(points, settings["stage_ps"])
         error = model_figures.gain_error_pct(model_gain, reference["gain_ps_per_mv"])
-    except (OSError, InputError) as failure:
+    except (OSError, InputError, ParameterError) as failure:
         print(f"model: {failure}", file=sys.stderr)
         return 1
 
