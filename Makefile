@@ -15,7 +15,7 @@ BENCH_LOG   := build/logic/ramtick_logic_tb.log
 MODEL_BENCH_RUN     := build/logic/model_bench
 MODEL_BENCH_FIGURES := $(MODEL_BENCH_RUN)/figures.txt
 
-.PHONY: logic logic-test logic-model-test test ramp signoff layout layout-plot crossings \
+.PHONY: logic logic-test logic-model-test logic-gate-test test ramp signoff layout layout-plot crossings \
         model-records plots flow
 
 # Build the logic for d_cosim
@@ -57,8 +57,22 @@ logic-model-test:
 	  || { echo "logic-model-test: FAILED"; exit 1; }
 	@echo "logic-model-test: passed"
 
+# Compare the routed netlist with the RTL around the model
+# The routed netlist comes from the flow, which runs only when the netlist is missing.
+FLOW_NETLIST := build/flow/results/ihp-sg13g2/ramtick_logic/base/6_final.v
+GATE_RUN     := build/logic/gate
+
+$(FLOW_NETLIST):
+	@echo "logic-gate-test: no routed netlist, running the flow"
+	$(PYTHON) flow/logic_flow.py
+
+logic-gate-test: $(FLOW_NETLIST)
+	@echo "logic-gate-test: routed netlist against the RTL, three inputs of 1024 conversions"
+	$(PYTHON) flow/gate_sim.py --out $(GATE_RUN)
+	@echo "logic-gate-test: passed"
+
 # Run the logic testbenches and the Python tests
-test: logic logic-test logic-model-test
+test: logic logic-test logic-model-test logic-gate-test
 	@echo "test: running pytest"
 	$(PYTHON) -m pytest -q tests
 
@@ -111,11 +125,97 @@ plots:
 	@echo "plots: writing the datasheet's curves in doc/"
 	$(PYTHON) doc/plots/datasheet_plots.py
 
-# Place and route the logic with the stock flow, then time it at the slow and fast Liberty
+# Place and route the logic with the stock flow, time it at the slow and fast Liberty, and take its
+# power at the typical Liberty from gate-level runs around the model
 flow:
-	@echo "flow: stock OpenROAD flow of the logic into build/flow, about 2 minutes"
+	@echo "flow: stock OpenROAD flow of the logic into build/flow, about 4 minutes"
 	$(PYTHON) flow/logic_flow.py
 
+# Build the routed logic for d_cosim with its delays at the slow and fast Liberty
+# The SDF of each corner comes from the routed design in GATE_FLOW with its SPEF, and the netlist runs
+# on the kit's cell models. Each corner's build is checked by simulating the clock latency of the flop
+# that samples done against STA's figure, because an SDF that Icarus fails to apply leaves every cell
+# at zero delay without an error.
+GATE_FLOW    ?= build/flow/results/ihp-sg13g2/ramtick_logic/base
+GATE_DIR     := build/gate
+GATE_KIT_V   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+GATE_LIB_DIR := $(FLOW_HOME)/platforms/ihp-sg13g2/lib
+GATE_LIBERTY_slow := sg13g2_stdcell_slow_1p08V_125C.lib
+GATE_LIBERTY_fast := sg13g2_stdcell_fast_1p32V_m40C.lib
+GATE_CELLS   := $(GATE_DIR)/sg13g2_udp.v $(GATE_DIR)/sg13g2_stdcell.v
+GATE_SOURCES := $(GATE_CELLS) $(GATE_FLOW)/6_final.v rtl/ramtick_gate_cosim.sv
+GATE_MODEL   := $(GATE_DIR)/ramtick_gate_cosim.inc
+GATE_FLAGS   := -g2012 -gspecify -ginterconnect
+
+.PHONY: gate-logic
+gate-logic: $(GATE_DIR)/ramtick_gate_slow.vvp $(GATE_DIR)/ramtick_gate_fast.vvp $(GATE_MODEL) \
+            $(GATE_DIR)/ramtick_logic_slow.sdf $(GATE_DIR)/ramtick_logic_fast.sdf \
+            $(GATE_DIR)/slow/ramtick_gate_check.vh $(GATE_DIR)/fast/ramtick_gate_check.vh \
+            $(GATE_DIR)/slow/ramtick_port_delays.vh $(GATE_DIR)/fast/ramtick_port_delays.vh \
+            $(GATE_DIR)/slow/latency_check.log $(GATE_DIR)/fast/latency_check.log
+	@echo "gate-logic: routed logic from $(GATE_FLOW) built in $(GATE_DIR)"
+
+$(GATE_FLOW)/%:
+	@echo "gate-logic: missing $@, run 'make flow' first or set GATE_FLOW"; exit 1
+
+# Copy the kit's cell models at 1 ps precision
+# Their 10 ps precision would round every annotated delay to 10 ps.
+$(GATE_DIR)/%.v: $(GATE_KIT_V)/%.v
+	@mkdir -p $(@D)
+	sed 's#^`timescale 1ns/10ps#`timescale 1ns/1ps#' $< > $@
+	@! grep -n '^`timescale' $@ | grep -v '1ns/1ps$$' || { echo "gate-logic: $@ keeps another timescale"; exit 1; }
+
+# Write the SDF, the taps' wire delays and the latency check's include at one Liberty corner
+$(GATE_DIR)/ramtick_logic_%.sdf $(GATE_DIR)/%/ramtick_gate_check.vh \
+    $(GATE_DIR)/%/ramtick_port_delays.vh: $(GATE_FLOW)/6_final.odb \
+    $(GATE_FLOW)/6_final.spef flow/write_sdf.tcl flow/ramtick_logic.sdc
+	@echo "gate-logic: SDF at the $* Liberty"
+	@mkdir -p $(GATE_DIR)/$*
+	RAMTICK_CORNER=$* RAMTICK_LIBERTY=$(GATE_LIB_DIR)/$(GATE_LIBERTY_$*) \
+	  RAMTICK_ODB=$(GATE_FLOW)/6_final.odb RAMTICK_SPEF=$(GATE_FLOW)/6_final.spef \
+	  RAMTICK_SDC=flow/ramtick_logic.sdc RAMTICK_SDF=$(GATE_DIR)/ramtick_logic_$*.sdf \
+	  RAMTICK_CHECK_INCLUDE=$(GATE_DIR)/$*/ramtick_gate_check.vh \
+	  RAMTICK_PORT_DELAYS=$(GATE_DIR)/$*/ramtick_port_delays.vh TMPDIR=/tmp \
+	  openroad -no_init -exit flow/write_sdf.tcl > $(GATE_DIR)/$*/write_sdf.log 2>&1 \
+	  || { cat $(GATE_DIR)/$*/write_sdf.log; exit 1; }
+	@grep '^==' $(GATE_DIR)/$*/write_sdf.log
+
+# Compile the routed logic for d_cosim
+# Icarus drops the cell models' ifnone paths and timing checks with a warning each, kept in the log.
+$(GATE_DIR)/ramtick_gate_%.vvp: $(GATE_SOURCES) $(GATE_DIR)/ramtick_logic_%.sdf \
+    $(GATE_DIR)/%/ramtick_port_delays.vh
+	@echo "gate-logic: compiling $@"
+	$(IVERILOG) $(GATE_FLAGS) -DRAMTICK_SDF='"ramtick_logic_$*.sdf"' -I$(GATE_DIR)/$* -s ramtick_gate_cosim \
+	  -o $@ $(GATE_SOURCES) > $@.log 2>&1 || { cat $@.log; exit 1; }
+	@echo "gate-logic: $$(grep -c 'sorry: ifnone' $@.log) ifnone paths and $$(grep -c 'Timing checks are not supported' $@.log) timing checks left out, see $@.log"
+
+# Check that the delays took
+$(GATE_DIR)/%/latency_check.log: $(GATE_SOURCES) $(GATE_DIR)/ramtick_logic_%.sdf $(GATE_DIR)/%/ramtick_gate_check.vh \
+    $(GATE_DIR)/%/ramtick_port_delays.vh
+	@echo "gate-logic: checking the annotation at the $* Liberty"
+	$(IVERILOG) $(GATE_FLAGS) -DRAMTICK_SDF='"ramtick_logic_$*.sdf"' -DRAMTICK_LATENCY_CHECK \
+	  -I$(GATE_DIR)/$* -s ramtick_gate_latency_check -o $(GATE_DIR)/$*/latency_check.vvp \
+	  $(GATE_SOURCES) > $(GATE_DIR)/$*/latency_check.compile.log 2>&1 \
+	  || { cat $(GATE_DIR)/$*/latency_check.compile.log; exit 1; }
+	cd $(GATE_DIR) && $(VVP) -n $*/latency_check.vvp > $*/latency_check.run.log 2>&1 \
+	  || { cat $*/latency_check.run.log; exit 1; }
+	@! grep 'SDF' $(GATE_DIR)/$*/latency_check.run.log \
+	  || { echo "gate-logic: Icarus did not take the whole SDF"; exit 1; }
+	@grep '^latency check' $(GATE_DIR)/$*/latency_check.run.log
+	@mv $(GATE_DIR)/$*/latency_check.run.log $@
+
+# Write the model card once both corners are built and checked
+# Decks copy the corner's vvp to the name in the card and its SDF beside it, and hold their time step
+# to the card's delay.
+$(GATE_MODEL): $(GATE_DIR)/ramtick_gate_slow.vvp $(GATE_DIR)/ramtick_gate_fast.vvp \
+               $(GATE_DIR)/slow/latency_check.log $(GATE_DIR)/fast/latency_check.log
+	@echo "gate-logic: writing the d_cosim model card $@"
+	@mkdir -p $(@D)
+	@printf '%s\n' \
+	  '* Ramtick routed logic through d_cosim' \
+	  '.model ramtick_logic_gate_cosim d_cosim(simulation="ivlng" sim_args=["ramtick_gate_cosim.vvp"] delay=20p)' \
+	  > $@
+
 # Run the whole sign-off
-signoff: logic layout
+signoff: logic layout gate-logic
 	signoff run signoff/ramtick.toml

@@ -54,8 +54,8 @@ XRPW1  rwindow  stop2   rwpu vdd sg13_lv_pmos w=3u l=0.13u
 XRNW1  rwindow  stop2   vss  vss sg13_lv_nmos w=1u l=0.13u
 XRNW2  rwindow  clkb    vss  vss sg13_lv_nmos w=1u l=0.13u
 * Wire estimates, an eighth of the ring's
-Crwindow  rwindow  vss 1.25f
-Crwindowb rwindowb vss 1.25f
+Crwindow  rwindow  vss 4.75f
+Crwindowb rwindowb vss 4.75f
 
 * Replica start and delay stages
 * The replica stage is held like ring stage 0 after reset, with its input already across, so it
@@ -63,6 +63,13 @@ Crwindowb rwindowb vss 1.25f
 Xreplica vdd vss vss vdd ra rb rwindow rwindowb ring_rst gro_stage
 Xdelay1  vdd vss ra rb d1a d1b vdd vss vss gro_stage
 Xdelay2  vdd vss d1a d1b d2a d2b vdd vss vss gro_stage
+* Wire estimates as on the ring's nodes, so T0 follows the ring's stage
+Cwra  ra  vss 3.6f
+Cwrb  rb  vss 3.6f
+Cwd1a d1a vss 3.6f
+Cwd1b d1b vss 3.6f
+Cwd2a d2a vss 3.6f
+Cwd2b d2b vss 3.6f
 
 * Tap buffer loads
 XPLRA tlra ra  vdd vdd sg13_lv_pmos w=0.22u l=0.13u
@@ -81,11 +88,11 @@ XNL2B tl2b d2b vss vss sg13_lv_nmos w=0.15u l=0.13u
 * Centring load
 * Gate load on the first delay stage adds a fraction of a stage to T0 that follows the ring over the
 * corners. Its width centres the offset left after the logic removes its four whole phases. Each micron
-* of PMOS on both sides adds about 0.17 step, so change it only with tdc_zero in view.
-XPTR1A trim1a d1a vdd vdd sg13_lv_pmos w=4.4u l=0.13u
-XNTR1A trim1a d1a vss vss sg13_lv_nmos w=2.93u l=0.13u
-XPTR1B trim1b d1b vdd vdd sg13_lv_pmos w=4.4u l=0.13u
-XNTR1B trim1b d1b vss vss sg13_lv_nmos w=2.93u l=0.13u
+* of PMOS on both sides adds about 0.15 step, so change it only with tdc_zero in view.
+XPTR1A trim1a d1a vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+XNTR1A trim1a d1a vss vss sg13_lv_nmos w=1.6u l=0.13u
+XPTR1B trim1b d1b vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+XNTR1B trim1b d1b vss vss sg13_lv_nmos w=1.6u l=0.13u
 
 * Closing inverters
 * As wide as the last start buffers, to drive the wide closing devices below.
@@ -111,18 +118,19 @@ XNW2  window  close  vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 
 * Done delay
 * The delay starts when windowb has risen after the closing inverters fired, so a window closed by the
-* falling clock alone never raises done. With four ring-like stages, done rises about 0.45 ns after
-* the window closed at the slow corners.
+* falling clock alone never raises done. One ring-like stage with a gate load on each side then raises
+* done about 0.43 ns after the window closed at the slow corners and 0.19 ns at the fast ones.
 XPG1 gob  windowb vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 XPG2 gob  close   vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 XNG1 gob  windowb gos vss sg13_lv_nmos w=2u l=0.13u
 XNG2 gos  close   vss vss sg13_lv_nmos w=2u l=0.13u
 XPG3 go   gob     vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
 XNG3 go   gob     vss vss sg13_lv_nmos w=3.2u l=0.13u ng=2
-Xdone1 vdd vss go gob dn1a dn1b vdd vss vss gro_stage
-Xdone2 vdd vss dn1a dn1b dn2a dn2b vdd vss vss gro_stage
-Xdone3 vdd vss dn2a dn2b dn3a dn3b vdd vss vss gro_stage
-Xdone4 vdd vss dn3a dn3b dn4a dn4b vdd vss vss gro_stage
+Xdone vdd vss go gob dna dnb vdd vss vss done_stage
+XPLDA tlda dna vdd vdd sg13_lv_pmos w=2.5u l=0.13u
+XNLDA tlda dna vss vss sg13_lv_nmos w=1.67u l=0.13u
+XPLDB tldb dnb vdd vdd sg13_lv_pmos w=2.5u l=0.13u
+XNLDB tldb dnb vss vss sg13_lv_nmos w=1.67u l=0.13u
 
 * Mutex latch
 XPM1 mp outp vdd vdd sg13_lv_pmos w=0.45u l=0.13u
@@ -152,19 +160,48 @@ XPS3 sh2  firstp   vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XPS4 signqb signq  sh2 vdd sg13_lv_pmos w=0.6u l=0.13u
 XNS3 signqb firstp vss vss sg13_lv_nmos w=0.3u l=0.13u
 XNS4 signqb signq  vss vss sg13_lv_nmos w=0.3u l=0.13u
-XPSO sign signqb vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-XNSO sign signqb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XPSO sign signqb vdd vdd sg13_lv_pmos w=1.12u l=0.13u
+XNSO sign signqb vss vss sg13_lv_nmos w=0.74u l=0.13u
 
 * Done hold latch
 XPD1 du1  ring_rst vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XPD2 doneq doneqb  du1 vdd sg13_lv_pmos w=0.6u l=0.13u
 XND1 doneq ring_rst vss vss sg13_lv_nmos w=0.3u l=0.13u
 XND2 doneq doneqb  vss vss sg13_lv_nmos w=0.3u l=0.13u
-XPD3 du2  dn4a     vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XPD3 du2  dnb      vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XPD4 doneqb doneq  du2 vdd sg13_lv_pmos w=0.6u l=0.13u
-XND3 doneqb dn4a   vss vss sg13_lv_nmos w=0.3u l=0.13u
+XND3 doneqb dnb    vss vss sg13_lv_nmos w=0.3u l=0.13u
 XND4 doneqb doneq  vss vss sg13_lv_nmos w=0.3u l=0.13u
-XPDO done doneqb vdd vdd sg13_lv_pmos w=0.75u l=0.13u
-XNDO done doneqb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XPDO done doneqb vdd vdd sg13_lv_pmos w=1.12u l=0.13u
+XNDO done doneqb vss vss sg13_lv_nmos w=0.74u l=0.13u
 
 .ends tdc_front
+
+* Done delay stage
+* The ring stage with switches of twice the main width, kept for done's delay only, so that done
+* keeps its timing against the window when the ring's stage changes.
+.subckt done_stage vdd vss ina inb outa outb window windowb ring_rst
+
+* Inverter A
+XSPA  pa   windowb vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=8
+XMPA  outa ina     pa  vdd sg13_lv_pmos w=4.8u l=0.13u ng=4
+XMNA  outa ina     na  vss sg13_lv_nmos w=3.2u l=0.13u ng=4
+XSNA  na   window  vss vss sg13_lv_nmos w=6.4u l=0.13u ng=8
+
+* Inverter B
+XSPB  pb   windowb vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=8
+XMPB  outb inb     pb  vdd sg13_lv_pmos w=4.8u l=0.13u ng=4
+XMNB  outb inb     nb  vss sg13_lv_nmos w=3.2u l=0.13u ng=4
+XSNB  nb   window  vss vss sg13_lv_nmos w=6.4u l=0.13u ng=8
+
+* Cross-coupled keeper
+XKPA  outa outb vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+XKNA  outa outb vss vss sg13_lv_nmos w=0.15u l=0.13u
+XKPB  outb outa vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+XKNB  outb outa vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* Reset device and its dummy
+XRA   outa ring_rst vss vss sg13_lv_nmos w=0.3u l=0.13u
+XRB   outb vss      vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+.ends done_stage

@@ -188,3 +188,103 @@ The two-flop reset synchronizer was read against the requirements by one reader 
      - minor
      - ``ring_rst`` is also forced high by the synchronized reset (``!reset_n || capture_toggle ^ start_toggle``), which reaches it through one gate, ahead of either toggle's clear.
      - by reading and the reader's delayed-flip-flop run only; the zero-delay testbenches cannot show the dip
+
+Review of the signed-off design
+-------------------------------
+
+The design signed off with ``vcdu_pair`` drawn was read as netlists, benches, constraints and design notes, with operating points probed at ss_cold and ss_hot on the schematic, the flow rerun, and the routed netlist simulated around the model in Icarus with its activity read into OpenSTA. The plan drawn from it was then read against the requirements by one reader who had no part in it. Each case below was checked against the files or runs that it names before the design was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The constraints took the ring's 0.4 ns freeze lead from the ideal falling edge at the port, but the routed logic samples ``done`` about 0.54 ns into its clock tree at the slow Liberty. A ``done`` that arrives at 5.22 ns is still captured high, the ring may have frozen at 4.82 ns, and the chosen lap counter then reaches its capture flip-flop 0.16 ns late while STA reported +0.062 ns. An input just beyond full scale whose late core edge lands 4.0 to 4.2 ns after the rising edge at ss_cold reads one lap (16 codes) low with ``over`` low. The RTL co-simulation cannot show it, because ``d_cosim`` samples at the pin with no clock-tree delay.
+     - blocker
+     - The taps and both lap counters are captured on the rising edge of ``done``, which rises only after the ring has frozen, so no capture flip-flop can see a moving ring whatever the latency of its tree. ``done`` and ``sign`` are still sampled on the falling clock edge, and a ``done`` that comes after it sets ``over``. The constraints hold the counters and taps against the ``done`` clock with the propagated latency of both trees.
+     - ``beyond_range_read`` at ss_cold and ss_hot, whole circuit with the routed netlist co-simulated with its delays from the slow Liberty; ``logic_setup_slow`` and ``logic_setup_fast``
+   * - 22
+     - ``ring_freeze`` was judged at ff_hot only. At ss_cold its own checks failed by construction (flags read before ``done`` cleared, stops stepped for the ff_hot stage), and at the crossing ss, 1.32 V, 0 C one stop of 18 left a stage mid-swing 0.91 ns after the close.
+     - major
+     - The bench measures its own stage first and sweeps its stops through every phase and through the swing of a stage, reads the taps at the earliest and latest capture times that the routed logic allows after ``done``, and accepts phase k or k+1 for a stop between boundaries k and k+1, counting bubbles and lap errors.
+     - ``ring_freeze_reads`` at every corner; the crossing ss, 1.32 V, 0 C in ``make crossings``
+   * - 23
+     - The 1.2 mW row was met by the analog part alone (0.807 mW). The flow's vectorless 1.449 mW for the logic overstates it, but the routed netlist simulated around the model draws 0.43 mW at zero input, 0.59 mW with a full-scale sine and 1.20 mW beyond reach, so the IP drew 1.24 to 1.40 mW.
+     - major
+     - The logic's power comes from a simulation of the routed netlist with its activity read into OpenSTA, at zero input, a full-scale sine and an input beyond reach. The lap counters are six-bit Johnson counters, the capture of taps and counters moved off the clock, and the clock tree was rebuilt with fewer buffers.
+     - ``power`` and the project's power rows on each part
+   * - 24
+     - The directed logic testbench skipped a check when its queue of expected codes was empty and never checked that every expectation was used, and no test simulated the routed netlist.
+     - minor
+     - The testbench fails on an empty queue while checking and on expectations left at the end. ``make test`` simulates the routed netlist against the RTL around the model.
+     - ``make test``
+   * - 25
+     - With one input below range a core fires as early as it can, earlier than the earliest in-range edge that bounds ``ring_rst`` in the constraints, and ``d_cosim`` gave ``ring_rst`` no routed delay, so a start missed by a ring still in reset was never simulated.
+     - minor
+     - The whole-circuit bench with the routed netlist drives inputs below range at the slow and fast corners.
+     - ``beyond_range_read`` at ss_cold, ss_hot, ff_cold and ff_hot
+   * - 26
+     - Power after the calibration mode: its coefficients and accumulators, about 30 flip-flops clocked every conversion, would add 0.07 to 0.19 mW to the whole IP.
+     - major
+     - The whole IP is brought to at most 1.05 mW first, so that the calibration has about 0.15 mW, and its flip-flops are to be clocked only while calibrating.
+     - the power rows, measured again once the calibration is built
+   * - 27
+     - With G of 4.436 ps/mV at ``ss_cold_cap_bcs`` the 36 codes needed a stage of at most 52.05 ps, against 51.7 ps. The schematic ring carried no wire on its nodes, and a folded ring with its wrap-around adds 1 to 3 fF a node, 53 to 57 ps, 34 to 32 codes.
+     - blocker
+     - Every ring node carries a wire estimate from a floorplan of the interleaved ring, and the ring was resized for the codes.
+     - ``ring_stage_slow``, ``ramp_codes_margin`` at ``ss_cold_cap_bcs``
+   * - 28
+     - With the preset and clear arcs timed, the path from the synchronized reset through the toggles' clears to ``ring_rst`` showed -0.53 ns at the slow Liberty, launched from ``clk`` although that edge only follows ``rst_n``. The false path from ``clk`` to the tap clocks also left ``ring_rst``'s release of the lap counters untimed.
+     - major
+     - The asserting edge of the synchronized reset through the clears is cut, its release is timed for recovery and removal, and ``ring_rst``'s clear of the lap counters is bounded with minimum and maximum delays from transistor runs.
+     - ``logic_setup_slow``, ``logic_hold_slow``, ``logic_setup_fast``, ``logic_hold_fast``
+   * - 29
+     - Extraction of both blocks roughly doubles the TDC-heavy benches, and the new benches add about 50 core-minutes, about 370 core-minutes in all against the 200 that keep a machine of two cores within 120 minutes.
+     - major
+     - The README gives each bench's cost, and long records stay make targets.
+     - the README's run-time table
+
+Review of the capture at ``done``
+---------------------------------
+
+The change that moves the capture of the taps and lap counters to ``done``, shortens the lap counters, times ``ring_rst`` against the ring, resizes the tap drivers and adds a keeper switched by the window was read by one reader who had no part in it and who was given only the requirements and the change. The reader timed a hand-written counter netlist in OpenSTA at the kit's slow, typical and fast Liberty and worked the rest by arithmetic on the change's own figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - The change proposed five-bit binary lap counters. Their carry into bit 4 (clock to output 0.373 ns, and4 0.296 ns, xor2 0.157 ns) arrives 0.22 ns after the next edge of an 816 ps lap at the slow Liberty, and the step from 3 to 4 breaks first at the fast one (-0.03 ns), so a window of four laps at ff_cold would read 64 codes low with ``over`` low.
+     - blocker
+     - The counters stay Johnson counters, one inverter in the loop, cut from 11 to 6 bits. Their 12 laps cover the 9.2 that fit between 1.7 ns and 5 ns at the fast corners.
+     - ``logic_setup_slow`` and ``logic_setup_fast`` with the lap clocks at each corner's ring period
+   * - 31
+     - Scaling the review's logic figures by the flip-flop counts of the change gives 0.32 mW for the flip-flops clocked once a conversion and 0.07 mW at the lap rate, so the whole IP with a full-scale sine comes to 1.20 mW, with no margin and short of the 1.05 mW aim.
+     - blocker
+     - The logic's power is taken by group from the simulated activity of the routed netlist, the clock tree is rebuilt with fewer buffers, and the budget is set from those figures.
+     - the project's power rows on each part
+   * - 32
+     - A capture at ``done`` reads every conversion 189 to 428 ps after the window closes, earlier than the 0.5 ns after which a stage caught mid-swing at ss, 1.32 V, 0 C was already found undecided in about 3 % of stops.
+     - major
+     - A stage caught mid-swing can only give phase k or k+1, and the decoder takes its laps from the counter away from the wavefront, so an undecided stage moves the reading by at most one code. ``ring_freeze`` reads the taps at the earliest and latest capture times after ``done`` and accepts k or k+1, counting bubbles and lap errors as bad.
+     - ``ring_freeze_reads`` at every corner
+   * - 33
+     - A keeper switched on by the closed window also holds the frozen pattern while ``ring_rst`` presets the ring, where it must lose to the reset devices or burn current until the next start, and its switch-off at the window's opening slows stage 0, which the replica of the start does not copy.
+     - major
+     - The switched keeper was not built. The ring keeps its minimum always-on keeper.
+     - ``ring_freeze_reads``, ``tdc_zero_centred``
+   * - 34
+     - At the fast Liberty a counter's capture needs 1.05 (L_tap + 0.167) + 0.078 ns to stay below 0.189 + 0.95 L_done, which holds only while the ``done`` tree is at least about 65 ps slower than the tap tree, and the ``done`` delays were measured on the ring before the change.
+     - minor
+     - STA checks the counters and taps against the ``done`` clock with both trees' propagated latencies at each Liberty corner, and the ``done`` delays are taken from the TDC as built.
+     - ``logic_setup_fast``, ``logic_hold_fast``

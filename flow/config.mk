@@ -23,13 +23,19 @@ export DIE_AREA  = 0 0 160 160
 export CORE_AREA = 17.5 17.5 142.5 142.5
 export PLACE_DENSITY = 0.6
 
-# Build the clock tree
-# Clusters stay under Liberty's fanout limit of 8, which binds the clock nets too. A buffer every
-# 50 um gives the spread-out clk tree one level more than the compact lap clock trees, so the
-# counters' last values reach the capture flops ahead of the falling edge. tap[0] and tap[4] also
-# feed a capture flop's data pin, which CTS would otherwise split off behind a buffer of its own.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 4 \
-  -distance_between_buffers 50 -no_insertion_delay
+# Build the clock trees
+# Clusters stay under Liberty's fanout limit of 8, which binds the clock nets too. The lap clocks get
+# no tree: the tap drivers reach their seven flops directly, so the counters run as early as they can
+# against the done-clocked capture, and no buffer toggles at the ring's lap rate.
+# The trees use sg13g2_buf_2 only, which cut the logic's power with the full-scale sine by 0.017 mW
+# against the flow's own choice of sg13g2_buf_4.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 -no_insertion_delay -dont_use_dummy_load \
+  -clk_nets {clk done} -buf_list {sg13g2_buf_2}
+
+# Leave the ports unbuffered
+# An input buffer on a tap toggles at the ring's rate. Without them the logic drew 0.010 mW less with
+# the full-scale sine, and the tap drivers of the TDC reach the capture flip-flops directly.
+export DONT_BUFFER_PORTS = 1
 
 # Repair once the tree is built
 # The repair after the tree runs in post_cts.tcl instead of the flow's own, with the derate of the

@@ -145,3 +145,52 @@ def total_power_mw(text):
     if abs(internal + switching + leakage - total) > POWER_TOLERANCE * total:
         raise ReportError("power report total is not the sum of its parts")
     return total * 1e3
+
+
+def sta_section(text, name):
+    """Return the lines of one '== name' section, which must appear exactly once."""
+    lines = None
+    current = None
+    for line in text.splitlines():
+        if line.startswith("== "):
+            current = line[3:].strip()
+            if current == name:
+                if lines is not None:
+                    raise ReportError(f"STA section '{name}' appears twice")
+                lines = []
+        elif current == name:
+            lines.append(line)
+    if lines is None:
+        raise ReportError(f"STA report lacks section {name}")
+    return [line.strip() for line in lines if line.strip()]
+
+
+def done_sample_margin(text):
+    """Return in ns how far the latest done read high lies inside the constraints' bound."""
+    lines = sta_section(text, "done sample")
+    if len(lines) != 1:
+        raise ReportError(f"done sample section has {len(lines)} lines, expected one")
+    match = re.fullmatch(rf"done sample latest ({NUMBER}) bound ({NUMBER})", lines[0])
+    if not match:
+        raise ReportError(f"unread done sample line: {lines[0]}")
+    latest, bound = (float(value) for value in match.groups())
+    return bound - latest
+
+
+def group_powers_mw(text):
+    """Return each instance group's power in mW from the power session's group lines."""
+    groups = {}
+    for line in sta_section(text, "power by group"):
+        match = re.fullmatch(rf"group (\w+) (\d+) cells ({NUMBER}) mW", line)
+        if not match:
+            raise ReportError(f"unread power group line: {line}")
+        name, _, value = match.groups()
+        if name in groups:
+            raise ReportError(f"power group {name} appears twice")
+        power = float(value)
+        if not math.isfinite(power) or power < 0:
+            raise ReportError(f"power group {name} is not a power")
+        groups[name] = power
+    if not groups:
+        raise ReportError("power report has no groups")
+    return groups

@@ -11,6 +11,9 @@ foreach object [concat [$block getInsts] [$block getNets]] {
   }
 }
 
+# Time the preset and clear arcs
+set ::sta_preset_clear_arcs_enabled 1
+
 # Read the constraints again on the built tree
 # The derate is the final timing's. The SDC that each later stage writes keeps it, so the repairs
 # after global routing use it too.

@@ -14,7 +14,9 @@ module ramtick_logic (
   output logic        valid
 );
 
-  localparam int LapBits = 11;
+  // The ring runs at most about 9.2 laps before the falling edge at the
+  // fastest corner, and 6 bits count 12.
+  localparam int LapBits = 6;
 
   // Whole phases of T0, the time the window stays open after the second core
   // edge. It is removed from every reading, and what it takes below zero is
@@ -62,28 +64,39 @@ module ramtick_logic (
     if (ring_rst) laps_tap4 <= '0;
     else          laps_tap4 <= {laps_tap4[LapBits-2:0], ~laps_tap4[LapBits-1]};
 
-  // Capture the frozen ring on the falling edge
-  // Only tap[7:0] is read. Each stage drives tap[k] and tap[k+8] as a
-  // complementary pair, and the upper half adds nothing to the decode.
+  // Capture the frozen ring when done rises
+  // done rises only after the ring has frozen, so these flops never see a
+  // moving tap or counter, whatever the latency of the clk tree. Only
+  // tap[7:0] is read, because each stage drives tap[k] and tap[k+8] as a
+  // complementary pair.
   logic [7:0]         tap_q;
   logic [LapBits-1:0] laps_tap0_q;
   logic [LapBits-1:0] laps_tap4_q;
-  logic               sign_q;
-  logic               done_q;
 
-  always_ff @(negedge clk or negedge reset_n)
+  always_ff @(posedge done or negedge reset_n)
     if (!reset_n) begin
       tap_q       <= '0;
       laps_tap0_q <= '0;
       laps_tap4_q <= '0;
-      sign_q      <= 1'b0;
-      done_q      <= 1'b0;
     end else begin
       tap_q       <= tap[7:0];
       laps_tap0_q <= laps_tap0;
       laps_tap4_q <= laps_tap4;
-      sign_q      <= sign;
-      done_q      <= done;
+    end
+
+  // Sample the flags on the falling edge
+  // A done that comes after this sample is read as out of range, whatever
+  // the done-clocked flops hold.
+  logic sign_q;
+  logic done_q;
+
+  always_ff @(negedge clk or negedge reset_n)
+    if (!reset_n) begin
+      sign_q <= 1'b0;
+      done_q <= 1'b0;
+    end else begin
+      sign_q <= sign;
+      done_q <= done;
     end
 
   // Mark the first whole conversion after reset

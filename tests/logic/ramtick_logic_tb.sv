@@ -7,6 +7,13 @@ module ramtick_logic_tb;
   localparam int ClockPeriod = 10000;
   localparam int RuntWidth   = 6;
 
+  // done follows the freeze by at least 189 ps with fast transistors and
+  // 426 ps with slow ones, and the bench's fast and slow rings use the same
+  // least delays.
+  localparam int DoneDelayFast = 189;
+  localparam int DoneDelaySlow = 426;
+  localparam int SlowStep      = 40;
+
   logic        clk = 1'b0;
   logic        rst_n;
   logic [15:0] tap;
@@ -60,6 +67,15 @@ module ramtick_logic_tb;
       sign = 1'b0;
       done = 1'b0;
     end
+
+  function automatic int done_delay(input int step_ps);
+    return (step_ps < SlowStep) ? DoneDelayFast : DoneDelaySlow;
+  endfunction
+
+  task automatic raise_done(input int step_ps);
+    #(done_delay(step_ps));
+    if (!ring_rst) done = 1'b1;
+  endtask
 
   task automatic step_ring(input int step_ps);
     #(step_ps);
@@ -136,7 +152,7 @@ module ramtick_logic_tb;
         runt(ring_steps % 8, ring_steps + 1);
       else if (runt_mode == 2 && ring_steps > 0)
         runt((ring_steps - 1) % 8, ring_steps - 1);
-      done = 1'b1;
+      raise_done(step_ps);
     end
 
     steps      = offset_removed(raw_steps);
@@ -169,12 +185,31 @@ module ramtick_logic_tb;
     #750;
     sign = negative;
     repeat (raw_steps) step_ring(step_ps);
-    done       = 1'b1;
     tap4_stuck = 1'b0;
+    raise_done(step_ps);
     expect_result(raw_steps, step_ps, expected_code(raw_steps, negative, 1'b1), 1'b1, note);
   endtask
 
+  // Freeze the ring in range but let done rise only after capture
+  // ring_rst pulls done down again, and the done-clocked flops then capture
+  // a ring in reset. The sample of done on the falling edge must flag it.
+  task automatic convert_late_done(input int steps, input int step_ps, input bit negative,
+                                   input int late_ps, input string note);
+    @(posedge clk);
+    #750;
+    sign = negative;
+    repeat (steps + ZeroPhases) step_ring(step_ps);
+    @(negedge clk);
+    #(late_ps);
+    done = 1'b1;
+    #(RuntWidth);
+    done = 1'b0;
+    expect_result(steps, step_ps, expected_code(steps, negative, 1'b1), 1'b1, note);
+  endtask
+
   // Check each result one clock after capture
+  // Every clock edge with checking on must find the result of the conversion
+  // before it in the queue.
   always @(posedge clk) begin
     int         steps;
     int         step_ps;
@@ -182,7 +217,11 @@ module ramtick_logic_tb;
     logic       over_value;
     string      note;
     #100;
-    if (check_enabled && expected_codes.size() > 0) begin
+    if (check_enabled && expected_codes.size() == 0) begin
+      failed++;
+      $display("FAIL no expected result at %0t ps: code %0d over %b valid %b", $time,
+               $signed(code), over, valid);
+    end else if (check_enabled) begin
       steps      = expected_steps.pop_front();
       step_ps    = expected_step_ps.pop_front();
       code_value = expected_codes.pop_front();
@@ -235,6 +274,17 @@ module ramtick_logic_tb;
     end
   endtask
 
+  // Fail on expectations that no clock edge checked
+  task automatic check_all_used(input string note);
+    if (expected_codes.size() == 0) begin
+      passed++;
+    end else begin
+      failed++;
+      $display("FAIL %s: %0d expected results never checked, first %s", note,
+               expected_codes.size(), expected_notes[0]);
+    end
+  endtask
+
   // Raw counts in the first lap whose laps come from the counter on tap 4
   int missed_phases[4] = '{7, 8, 9, 10};
 
@@ -271,17 +321,23 @@ module ramtick_logic_tb;
     expect_state("first result", 1'b0, 1'b1);
     $display("reset tests done");
 
-    // Sweep every step count at the fastest and slowest ring
+    // Expect the conversion that runs now, in which the ring stays still
+    #100;
+    expect_result(0, 0, 8'h7f, 1'b1, "still ring after release");
     check_enabled = 1;
-    for (int steps = 0; steps <= 220; steps++) begin
+
+    // Sweep every step count at the fastest and slowest ring
+    // 6-bit lap counters hold 11 rises. The fast sweep stops short of that,
+    // well beyond the 9.2 laps that the ring can run before capture.
+    for (int steps = 0; steps <= 168; steps++) begin
       convert(steps, 18, 1'b0, 1'b1, 0, 750, "fast positive");
       convert(steps, 18, 1'b1, 1'b1, 0, 750, "fast negative");
     end
     $display("fast sweep done");
 
     for (int steps = 0; steps <= 64; steps++) begin
-      convert(steps, 62, 1'b0, 1'b1, 0, 750, "slow positive");
-      convert(steps, 62, 1'b1, 1'b1, 0, 750, "slow negative");
+      convert(steps, 62, 1'b0, 1'b1, 0, 300, "slow positive");
+      convert(steps, 62, 1'b1, 1'b1, 0, 300, "slow negative");
     end
     $display("slow sweep done");
 
@@ -291,14 +347,20 @@ module ramtick_logic_tb;
       convert(steps, 18, (steps + 1) % 2, 1'b1, 2, 750, "fast runt behind");
     end
     for (int steps = 0; steps <= 64; steps++) begin
-      convert(steps, 62, steps % 2, 1'b1, 1, 750, "slow runt ahead");
-      convert(steps, 62, (steps + 1) % 2, 1'b1, 2, 750, "slow runt behind");
+      convert(steps, 62, steps % 2, 1'b1, 1, 300, "slow runt ahead");
+      convert(steps, 62, (steps + 1) % 2, 1'b1, 2, 300, "slow runt behind");
     end
     $display("runt sweep done");
 
     // Open the window late in the clock-high phase
-    for (int steps = 0; steps <= 32; steps++)
+    for (int steps = 0; steps <= 24; steps++)
       convert(steps, 62, steps % 2, 1'b1, 0, 2600, "late window");
+
+    // Raise done just before capture, then just after it
+    convert(24, 62, 1'b0, 1'b1, 0, 2836, "done 2 ps before capture");
+    convert_late_done(24, 62, 1'b1, 1, "done 1 ps after capture");
+    convert_late_done(96, 18, 1'b0, 5, "done 5 ps after capture");
+    convert(24, 18, 1'b1, 1'b1, 0, 750, "after late done");
 
     // Read every raw count that the offset takes to zero or below
     for (int raw_steps = 0; raw_steps <= ZeroPhases + 1; raw_steps++) begin
@@ -332,11 +394,7 @@ module ramtick_logic_tb;
     @(posedge clk);
     @(posedge clk);
     check_enabled = 0;
-    expected_steps.delete();
-    expected_step_ps.delete();
-    expected_codes.delete();
-    expected_over.delete();
-    expected_notes.delete();
+    check_all_used("before mid-run reset");
     #1500;
     rst_n = 1'b0;
     #1;
@@ -346,16 +404,18 @@ module ramtick_logic_tb;
     repeat (3) @(posedge clk);
     #100;
     expect_state("start after mid-run reset", 1'b0, 1'b0);
+    #50;
     check_enabled = 1;
-    #1000;
+    #950;
     sign = 1'b1;
     repeat (37 + ZeroPhases) step_ring(18);
-    done = 1'b1;
+    raise_done(18);
     expect_result(37, 18, ~8'd37, 1'b0, "first after mid-run reset");
     convert(19, 62, 1'b0, 1'b1, 0, 750, "second after mid-run reset");
     @(posedge clk);
-    @(posedge clk);
     #200;
+    check_enabled = 0;
+    check_all_used("at the end");
     $display("mid-run reset tests done");
 
     $display("%0d unknown outputs after reset", unknown_outputs);

@@ -1,0 +1,3 @@
+library (empty) {
+  time_unit : "1ns";
+}

@@ -99,6 +99,16 @@ The design keeps its minimum keeper, and the early read stays in `signoff/pendin
 
 **Latency from a core edge to the window.** The start path takes about 190 ps at ff_hot and 400 ps at ss_cold. The stop path, T0 included, takes 287 ps at ff_hot and 633 ps at ss_cold, so a core edge at 3.6 ns freezes the ring by 4.23 ns at ss_cold, and `done` rises by 4.66 ns (scratch runs on `gro_tdc` with kit-buffered edges, gap 200 ps).
 
+**Wire on the ring's nodes slowed the stage toward 60 ps.** A floorplan of the ring as it will be drawn folds it into two rows (stages 0 to 3 above, 7 to 4 below), so every hop, the wrap-around included, spans one cell pitch of about 12.5 um, and puts 21 um of Metal2 on each ring node, 3.6 fF at the kit's 0.169 fF/um. The stage of the first build gains about 2.5 ps for every femtofarad on its nodes (51.0, 56.0 and 61.1 ps at 0, 2 and 4 fF at `ss_cold_cap_bcs`, scratch runs of `ring_stage`), which would have left about 32 codes there. Wider main devices made it slower. The window switches went from twice to four times the main width, and the reset device and its dummy from 0.3 to 0.15 um, which gives 50.88 ps at ss_cold and `ss_cold_cap_bcs` with the wire, and 36 codes in the ramp at `ss_cold_cap_bcs`. Switches at three times the main width gave 52.85 ps with 3 fF, and the PMOS switch alone at four times 54.5 ps. The replica and the delay stages of `tdc_front` carry the same wire, and a smaller centring load (2.4/1.6 um) keeps the residual zero within +0.083 step (tt) to -0.098 step (ff_hot).
+
+**`done` 562 ps after the close at ss_cold.** The wider switches load `windowb` twice as much, so it rises later and the four-stage `done` delay started later. One full-size stage with a 2.5/1.67 um gate load on each side now follows the NAND, and `done` rises 425, 430, 189, 202 and 273 ps after the close at ss_cold, ss_hot, ff_cold, ff_hot and tt (`ring_freeze`).
+
+**Stronger switch drivers moved the zero.** Doubling the switch drivers, or only their closing devices, shifted the residual zero by 0.5 to more than 1 step at ss_cold, beyond what the centring load can take back, and did not settle caught stages faster. They were left as they were.
+
+**Both taps of a caught stage alike.** With the wider switches, a stage caught mid-swing shares its charge with the wide floating switch node behind the main device that is on, and both of its outputs can sit near half the supply for more than half a nanosecond. `ring_freeze` read 4 to 8 of its 20 stops with the two taps of that stage alike at a capture time after `done`, at every corner, against none of 20 at tt before the change. Taps 0 to 7, which the logic reads, gave phase k or k+1 in every case, so the bench counts such reads apart as undecided and counts as bad only a read that the logic would decode wrongly. Two minimum keeper fingers in place of one halved the undecided reads at a cost of 1.1 ps of stage (51.99 ps at `ss_cold_cap_bcs`) and were not kept.
+
+**Bench counted a correct read as bad.** The stop count from the summed steps was not a whole number, so a correct phase k+1 was taken as a lap error. The count is rounded.
+
 ## VCDU pair
 
 **Ramp current 34.6 uA instead of 41 uA, with 1.9 % droop at ss_cold.** The first 16/3 um mirror devices needed a 0.99 V source-gate voltage, which pushed the reference NMOS into triode. The mirror pair was widened, and is now 70/1.4 um (W/L 50), which stays saturated at ss and 1.08 V.
@@ -142,6 +152,22 @@ The design keeps its minimum keeper, and the early read stays in `signoff/pendin
 | ff_hot | 4.06 | 0.21 | 8.1 |
 | ss_cold_cap_bcs | 4.65 | 0.36 | 4.5 (25.5) |
 
+**Capture moved to `done`.** The routed logic sampled `done` about 0.54 ns into its clock tree at the slow Liberty, while the constraints measured the freeze lead from the ideal edge at the port, so a late `done` could still be captured high with a lap counter not yet settled. The taps and lap counters are now captured on the rising edge of `done`, which rises only after the ring has frozen, and `done` and `sign` are still sampled on the falling clock edge. The lap counters went from 11 to 6 bits, Johnson counters still, because a five-bit binary counter's carry misses setup at the ring's lap period (design review, case 30).
+
+**Capture setup missed at the slow Liberty with lap clock trees.** With `done` as the capture clock, CTS gave the lap clocks a two-level tree of 0.35 ns, about as slow as the `done` tree (0.39 ns), and the counters missed the capture by 0.028 ns. The lap clocks now get no tree (`-clk_nets {clk done}`), so each tap driver reaches its six counters and its capture flip-flop directly, and no buffer toggles at the lap rate.
+
+**No timed path from the tap ports.** The tap ports had only a minimum input delay, so the maximum delay from them to the `done` clock found no path. `tap[7:1]` now have a maximum input delay of zero against tap0. `tap[0]` is left out, because OpenSTA refuses an input delay relative to a clock on the same port (STA-0441).
+
+**OpenROAD stopped with signal 11 in the flow's reports.** Timing-path objects were used after another `find_timing_paths` or `report_checks` had freed them. The script copies names and figures out of each path at once.
+
+**The testbench captured the old count.** In the zero-delay testbench `done` rose in the same time step as the last counter edge. The testbench now raises `done` 189 ps (fast ring) or 426 ps (slow ring) after the freeze, as the TDC does.
+
+**Checks against an empty queue at switch-on.** The testbench's check of an empty expectation queue fired in the same time step that checking was switched on. Checking now starts 100 ps later (50 ps after the mid-run reset).
+
+**Lap clock power taken from the constraints.** With the routed netlist's activity read from a VCD, OpenSTA still took the lap clocks' activity from their 0.81 ns period (warning STA-1452) and gave 1.13 mW of sequential power. `flow/power.tcl` now defines every clock at its mean rate in the simulation and drops a clock that never rose.
+
+**Flip-flop clock power counted twice.** OpenSTA adds the kit Liberty's unconditional input-pin power group to the conditional ones. An idle flip-flop (`started`, D and Q high, 100 MHz) reads 6.36 uW with the kit's Liberty, 3.20 uW with a copy without the unconditional groups, and 3.17 to 3.18 uW worked by hand from the tables. `flow/liberty_power.py` writes that copy (57 groups removed), and with the full-scale sine the kit's Liberty would have read 0.579 mW, 0.202 mW of it counted twice.
+
 ## Whole-circuit benches
 
 **Ramp deck stopped at parse time.** A parameter named `last` in the ramp's PWL source was not accepted by ngspice ("unknown parameter (last)"). The ramp's end points are now `ramp_begin` and `ramp_end`.
@@ -171,6 +197,16 @@ The wall time of the ramp fell from 886 to 553 s at tt and from 862 to 555 s at 
 The trapezoidal runs are `signoff sim` of `adc_ramp` at one corner each, with `rusage all`; their ramps took 581 s at tt and 628 s at ss_cold of ngspice's analysis time, against 1051 s and 1149 s in the CI run with eight runs beside them.
 
 **Codes 0 and -1 are wide.** At tt, codes 0 and -1 each cover 6 of the 128 ramp conversions, where the other codes cover 2 or 3 (`adc_ramp`, tt). The shortest windows are lost in the TDC front end, as the scratch runs at ss_cold showed for gaps up to 120 ps. The window now closes a replica start-up after the second core edge, and codes 0 and -1 take three conversions each at tt (see "Zero offset centred by a replica start" and "Codes 0 and -1 in the ramp" under the ring oscillator TDC).
+
+**Icarus left the routed netlist at zero delay.** Its SDF reader stops at the first condition that it cannot parse (the kit's `A1 == 1'b0 & A2 == 1'b0`) and then runs every cell at zero delay, with no error. `flow/write_sdf.tcl` drops the conditional groups, which every arc also has as an unconditional IOPATH, and the timing check groups, which Icarus does not run. The clear and preset arcs came out at zero delay until OpenSTA was told to time them (`sta_preset_clear_arcs_enabled`).
+
+**Delays rounded, shrunk or empty.** The kit's cell models use a 10 ps precision, which rounded every annotated delay, so the build copies them at 1 ps. Icarus takes interconnect delays in the time unit of the root module, so a wrapper at 1 ps shrank every wire a thousandfold, and the wrapper now uses 1 ns. Icarus annotates the typical value, which `write_sdf` leaves empty unless `-include_typ` is given.
+
+**Only the last load of a tap got its wire delay.** With the lap clocks driven straight from `tap[0]` and `tap[4]`, Icarus rejected six of the seven interconnect delays from each ("Could not find intermodpath") and applied only the last. A small test showed the same for any bit of a vector port with more than one load, while a scalar port worked. The loads of one tap lie within 1.2 ps of each other, so `flow/write_sdf.tcl` moves each such tap's largest wire delay to an assignment on its input in the wrapper, and `make gate-logic` fails on any SDF message from Icarus.
+
+**Time reversal in the Icarus shim.** The routed result bits change a few picoseconds apart, and d_cosim passes one output time per analog step. A burst made it cut a step that it had already accepted, and an output posted in a step that ngspice then rejected was lost (code bit 3 stayed unknown from 1 ns to 31 ns). The deck holds its step to the card's 20 ps delay, and the wrapper takes code, `over` and `valid` through a flip-flop on the rising edge, standing in for the user's, while `ring_rst` keeps its routed timing.
+
+**A comparison in the control block wrote a file.** `let x = a > 0` in an ngspice control block redirects the output to a file named `0`. The decks use `gt`, `lt` and `and`.
 
 ## Layout
 
