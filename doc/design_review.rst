@@ -211,13 +211,13 @@ The design signed off with ``vcdu_pair`` drawn was read as netlists, benches, co
    * - 22
      - ``ring_freeze`` was judged at ff_hot only. At ss_cold its own checks failed by construction (flags read before ``done`` cleared, stops stepped for the ff_hot stage), and at the crossing ss, 1.32 V, 0 C one stop of 18 left a stage mid-swing 0.91 ns after the close.
      - major
-     - The bench measures its own stage first and sweeps its stops through every phase and through the swing of a stage, reads the taps at the earliest and latest capture times that the routed logic allows after ``done``, and accepts phase k or k+1 for a stop between boundaries k and k+1, counting bubbles and lap errors.
-     - ``ring_freeze_reads`` at every corner; the crossing ss, 1.32 V, 0 C in ``make crossings``
+     - The bench measures its own stage first and sweeps 20 stops through every phase and through the swing of a stage, reads the taps at the earliest and latest capture times that the routed logic allows after ``done`` at the Liberty corner that matches the supply, and accepts phase k or k+1 for a stop between boundaries k and k+1, counting bubbles in ``tap[7:0]``, lap errors and wrong flags as bad. A stage whose two taps read alike is counted apart as undecided, because the logic reads one side of each stage.
+     - ``ring_freeze_reads`` at every corner; a scratch run at ss, 1.32 V, 0 C read no bad stop
    * - 23
      - The 1.2 mW row was met by the analog part alone (0.807 mW). The flow's vectorless 1.449 mW for the logic overstates it, but the routed netlist simulated around the model draws 0.43 mW at zero input, 0.59 mW with a full-scale sine and 1.20 mW beyond reach, so the IP drew 1.24 to 1.40 mW.
      - major
-     - The logic's power comes from a simulation of the routed netlist with its activity read into OpenSTA, at zero input, a full-scale sine and an input beyond reach. The lap counters are six-bit Johnson counters, the capture of taps and counters moved off the clock, and the clock tree was rebuilt with fewer buffers.
-     - ``power`` and the project's power rows on each part
+     - The logic's power comes from a simulation of the routed netlist with its activity read into OpenSTA, at zero input, a full-scale sine and an input beyond reach. The lap counters are six-bit Johnson counters with no clock tree, the capture of taps and counters moved to ``done``, the clock trees use ``sg13g2_buf_2`` and the ports are unbuffered, which brought the logic to 0.350 mW with the sine. The faster ring of case 27 raised the analog part to 0.871 mW, so the whole IP comes to 1.221 mW and the row stays open.
+     - ``power``, ``power_analog_part`` and ``power_logic_part``; ``signoff/pending``
    * - 24
      - The directed logic testbench skipped a check when its queue of expected codes was empty and never checked that every expectation was used, and no test simulated the routed netlist.
      - minor
@@ -236,7 +236,7 @@ The design signed off with ``vcdu_pair`` drawn was read as netlists, benches, co
    * - 27
      - With G of 4.436 ps/mV at ``ss_cold_cap_bcs`` the 36 codes needed a stage of at most 52.05 ps, against 51.7 ps. The schematic ring carried no wire on its nodes, and a folded ring with its wrap-around adds 1 to 3 fF a node, 53 to 57 ps, 34 to 32 codes.
      - blocker
-     - Every ring node carries a wire estimate from a floorplan of the interleaved ring, and the ring was resized for the codes.
+     - Every ring node carries 3.6 fF of wire from a floorplan of the folded ring, which alone would have slowed the stage by about 9 ps. The window switches went from twice to four times the main width and the reset devices to minimum width, giving 50.88 ps at ``ss_cold_cap_bcs`` and 36 codes in the ramp there (scratch runs).
      - ``ring_stage_slow``, ``ramp_codes_margin`` at ``ss_cold_cap_bcs``
    * - 28
      - With the preset and clear arcs timed, the path from the synchronized reset through the toggles' clears to ``ring_rst`` showed -0.53 ns at the slow Liberty, launched from ``clk`` although that edge only follows ``rst_n``. The false path from ``clk`` to the tap clocks also left ``ring_rst``'s release of the lap counters untimed.
@@ -246,7 +246,7 @@ The design signed off with ``vcdu_pair`` drawn was read as netlists, benches, co
    * - 29
      - Extraction of both blocks roughly doubles the TDC-heavy benches, and the new benches add about 50 core-minutes, about 370 core-minutes in all against the 200 that keep a machine of two cores within 120 minutes.
      - major
-     - The README gives each bench's cost, and long records stay make targets.
+     - The README gives each bench's cost, and long records stay make targets. The CI run of commit 6f3e095 took 512 core-minutes with eight runs at once on 8 cores, 204 of them in the ramp, so the budget is not met and stands in ``signoff/pending``.
      - the README's run-time table
 
 Review of the capture at ``done``
@@ -271,12 +271,12 @@ The change that moves the capture of the taps and lap counters to ``done``, shor
    * - 31
      - Scaling the review's logic figures by the flip-flop counts of the change gives 0.32 mW for the flip-flops clocked once a conversion and 0.07 mW at the lap rate, so the whole IP with a full-scale sine comes to 1.20 mW, with no margin and short of the 1.05 mW aim.
      - blocker
-     - The logic's power is taken by group from the simulated activity of the routed netlist, the clock tree is rebuilt with fewer buffers, and the budget is set from those figures.
-     - the project's power rows on each part
+     - The logic's power is taken by group from the simulated activity of the routed netlist: 0.259 mW at zero input, 0.350 mW with the sine and 0.430 mW beyond reach. The 1.05 mW aim is not reached and stands in ``signoff/pending``.
+     - ``power_analog_part``, ``power_logic_part``
    * - 32
      - A capture at ``done`` reads every conversion 189 to 428 ps after the window closes, earlier than the 0.5 ns after which a stage caught mid-swing at ss, 1.32 V, 0 C was already found undecided in about 3 % of stops.
      - major
-     - A stage caught mid-swing can only give phase k or k+1, and the decoder takes its laps from the counter away from the wavefront, so an undecided stage moves the reading by at most one code. ``ring_freeze`` reads the taps at the earliest and latest capture times after ``done`` and accepts k or k+1, counting bubbles and lap errors as bad.
+     - A stage caught mid-swing can only give phase k or k+1 in ``tap[7:0]``, and the decoder takes its laps from the counter away from the wavefront, so an undecided stage moves the reading by at most one code. ``ring_freeze`` reads the taps at the earliest and latest capture times after ``done`` and accepts k or k+1, counting bubbles and lap errors as bad. With the wider switches of case 27, 2 to 9 of its 20 stops leave the two taps of the caught stage alike at a capture time, which the bench prints as undecided reads.
      - ``ring_freeze_reads`` at every corner
    * - 33
      - A keeper switched on by the closed window also holds the frozen pattern while ``ring_rst`` presets the ring, where it must lose to the reset devices or burn current until the next start, and its switch-off at the window's opening slows stage 0, which the replica of the start does not copy.

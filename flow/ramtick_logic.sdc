@@ -16,8 +16,9 @@ set half_period 5.0
 #   reset_buffer   ring_rst through the kit buffer to the ring, falling, the slower of the pair:
 #                  0.107 ns at ss_cold, 0.105 ns at ss_hot, 0.052 ns at ff_cold, 0.053 ns at ff_hot
 #   done_lead      least delay from the ring's freeze to done at the port, the smaller of the pair:
-#                  0.426 ns at ss_cold, 0.428 ns at ss_hot, 0.189 ns at ff_cold, 0.202 ns at ff_hot
-#                  (gro_tdc schematic)
+#                  ring_freeze gave 0.438 ns at ss_cold, 0.442 ns at ss_hot, 0.192 ns at ff_cold and
+#                  0.202 ns at ff_hot on the gro_tdc schematic, and the bound keeps the smaller 0.426
+#                  and 0.189 ns of the ring before its switches were widened
 #   done_latest    latest done at the port for an input in range: a core edge at 3.6 ns raised done
 #                  at 4.66 ns at ss_cold (gro_tdc schematic), taken for the fast pair too
 #   ring_rst_earliest  least delay from the falling clock edge to ring_rst, held by the -min output

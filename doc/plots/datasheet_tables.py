@@ -34,14 +34,19 @@ TRANSISTOR_ROWS = [
     ("missing_codes", "Missing codes", "0", "adc_ramp", WHOLE),
     ("ramp_monotonic", "Code steps against the ramp", "0", "adc_ramp", WHOLE),
     ("over_range_flagged", "Out-of-range conversions neither in line nor flagged", "0", "over_range", WHOLE),
-    ("power", "Supply power at 1.2 V, 27 C, converting, without the logic", "at most 1.2 mW", "power", WHOLE),
+    ("beyond_range_read", "Conversions beyond or below range, routed logic, neither within one code nor flagged",
+     "0", "beyond_range", f"{WHOLE}, routed logic with its delays"),
+    ("power", "Supply power at 1.2 V, 27 C, full-scale sine, without the logic", "at most 1.2 mW", "power",
+     WHOLE),
+    ("power_analog_part", "The same, against its share of the 1.2 mW", "at most 0.84 mW", "power", WHOLE),
 ]
 SCHEMATIC_ROWS = [
     ("wilson_stability", "Wilson loop phase margin", "at least 45 degrees", "wilson_loop",
      "schematic `vcdu_core`"),
     ("ring_stage_slow", "Loaded ring stage at the slow corners", "at most 58 ps", "ring_stage", TDC),
     ("ring_stage_fast", "Loaded ring stage at the fast corners", "at least 18 ps", "ring_stage", TDC),
-    ("ring_freeze_reads", "Frozen-ring reads at ff_hot, one stop a phase", "0", "ring_freeze", TDC),
+    ("ring_freeze_reads", "Frozen-ring reads of 20 stops, bad at a routed capture time after done", "0",
+     "ring_freeze", TDC),
     ("tdc_zero_centred", "Residual TDC zero, worst of both orders", "within ±0.25 step", "tdc_zero", TDC),
     ("tdc_zero_centred_slow", "Residual TDC zero at ss_cold and ss_hot", "within ±0.15 step", "tdc_zero", TDC),
 ]
@@ -58,6 +63,8 @@ LOGIC_ROWS = [
     ("logic_hold_slow", "Hold slack, slow Liberty, 5 % derate", "at least 0 ns", "logic_flow", "routed logic"),
     ("logic_setup_fast", "Setup slack, fast Liberty, 5 % derate", "at least 0 ns", "logic_flow", "routed logic"),
     ("logic_hold_fast", "Hold slack, fast Liberty, 5 % derate", "at least 0 ns", "logic_flow", "routed logic"),
+    ("power_logic_part", "Power at 1.2 V, tt, full-scale sine, simulated activity", "at most 0.36 mW", "logic_flow",
+     "routed logic, typical Liberty"),
 ]
 
 

@@ -14,13 +14,13 @@ Ramtick is a hard IP on IHP SG13G2 that measures a differential voltage 100 mill
                                                 └──────────────────────┘  ring_rst   └────────────────┘
 ```
 
-On each rising clock edge both cores start equal ramps on their MIM capacitors. A core's output rises when its ramp crosses its own input, so the time between the two output edges is proportional to `vinp - vinn`. The ring starts at the first core edge. The second core edge releases a replica of the ring's start-up, and the window closes a time T0 after that edge, so that even two nearly equal edges give a window several stages long and the start-up loss is the same in every window. At the falling clock edge the logic reads the frozen ring phase, the lap count, the sign and whether the ring froze in time (`done`). The count is `16 * laps + phase`; the logic removes the four phases that T0 adds and reads what lies below zero as zero, so the magnitude is `max(16 * laps + phase - 4, 0)`. A negative lap count, which only a missed counter edge can give, sets `over`. The code is `sign ? ~magnitude : magnitude` and appears at the next rising edge, so codes 0 and -1 lie either side of zero, each one step wide. `rst_n` clears the logic at once and is released through two flip-flops on `clk`.
+On each rising clock edge both cores start equal ramps on their MIM capacitors. A core's output rises when its ramp crosses its own input, so the time between the two output edges is proportional to `vinp - vinn`. The ring starts at the first core edge. The second core edge releases a replica of the ring's start-up, and the window closes a time T0 after that edge, so that even two nearly equal edges give a window several stages long and the start-up loss is the same in every window. `done` rises a fixed ring-like delay after the window has closed, and its rising edge captures the frozen ring phase and both lap counts, so the capture never sees a moving ring whatever the latency of the logic's clock tree. At the falling clock edge the logic samples `sign` and `done`, and a `done` that has not risen by then marks the conversion as out of range. The count is `16 * laps + phase`; the logic removes the four phases that T0 adds and reads what lies below zero as zero, so the magnitude is `max(16 * laps + phase - 4, 0)`. A negative lap count, which only a missed counter edge can give, sets `over`. The code is `sign ? ~magnitude : magnitude` and appears at the next rising edge, so codes 0 and -1 lie either side of zero, each one step wide. `rst_n` clears the logic at once and is released through two flip-flops on `clk`.
 
 The [datasheet](doc/datasheet.md) is the user guide: operating conditions, ports and timing, power, the results of each view over the corners, and the main curves.
 
 ## Results
 
-Unless a row says otherwise, the figures come from one whole sign-off run, `signoff run signoff/ramtick.toml` on 8 cores, as `.ci/run` calls it on a clean clone of commit 1be1af6 (2026-12-21). It ended in `SIGNOFF PASS`. Every bench that uses `vcdu_pair` simulates the netlist extracted from its drawn layout (`build/layout/vcdu_pair.gds`, wire capacitance only), with the wires from the pair to the TDC as 10 fF estimates. `gro_tdc` is not drawn and is simulated from its schematic. The Wilson loop bench opens the loop inside `vcdu_core`, so it stays on the schematic. Worst is the corner that comes nearest to the limit, over the five corners of the specification and the project's sixth corner `ss_cold_cap_bcs` (slow transistors at 1.08 V and 0 C with the smallest MIM).
+Unless a row says otherwise, the figures come from one whole sign-off run, `signoff run signoff/ramtick.toml` on 8 cores, as `.ci/run` calls it on a clean clone of commit 6f3e095 (2026-12-21). It ended in `SIGNOFF OPEN`, with every row met except the analog part's share of the power, which `signoff/pending` lists. Every bench that uses `vcdu_pair` simulates the netlist extracted from its drawn layout (`build/layout/vcdu_pair.gds`, wire capacitance only), with the wires from the pair to the TDC as 10 fF estimates. `gro_tdc` is not drawn and is simulated from its schematic, with wire estimates from a floorplan on its ring's nodes, its window wires and its outputs. The Wilson loop bench opens the loop inside `vcdu_core`, so it stays on the schematic. `beyond_range` co-simulates the routed logic with its delays, every other whole-circuit bench the RTL. Worst is the corner that comes nearest to the limit, over the five corners of the specification and the project's sixth corner `ss_cold_cap_bcs` (slow transistors at 1.08 V and 0 C with the smallest MIM).
 
 | Row | Limit | Worst | Range over corners | View | Bench |
 |---|---|---|---|---|---|
@@ -29,18 +29,18 @@ Unless a row says otherwise, the figures come from one whole sign-off run, `sign
 | Input-referred offset sigma, no trim | at most 6 mV | 5.79 mV (ss_cold, 40 samples) | samples -9.5 to +16.5 mV | extracted `vcdu_pair` | `vcdu_offset` |
 | Samples with both edges inside the 5 ns clock-high phase | at least 39 of 40 | 40 of 40 (ss_cold and ss_hot) | latest edge 3.27 to 3.42 ns | extracted `vcdu_pair` | `vcdu_window` |
 | Wilson loop phase margin | at least 45 degrees | 77.7 degrees (tt) | 77.7 to 80.0 | schematic `vcdu_core` | `wilson_loop` |
-| Codes across the ±200 mV ramp, logic co-simulated | at least 32 | 36 (ss_cold_cap_bcs) | 36 to 68 | extracted `vcdu_pair`, schematic `gro_tdc` | `adc_ramp` |
+| Codes across the ±200 mV ramp, logic co-simulated | at least 32 | 36 (ss_cold_cap_bcs) | 36 to 70 | extracted `vcdu_pair`, schematic `gro_tdc` | `adc_ramp` |
 | Missing codes | 0 | 0 | 0 at every corner | extracted `vcdu_pair`, schematic `gro_tdc` | `adc_ramp` |
 | Code steps against the ramp | 0 at tt | 0 | 0 at every corner | extracted `vcdu_pair`, schematic `gro_tdc` | `adc_ramp` |
-| Supply power at 1.2 V, 27 C, tt | at most 1.2 mW | 0.807 mW | | extracted `vcdu_pair`, schematic `gro_tdc` | `power` |
-| ENOB at 49.71 MHz, -0.5 dBFS, ss_cold and ss_hot | at least 4.5 bits | 5.21 bits (ss_cold) | 5.21 to 5.26 | model | `model` |
-| ENOB (stretch) | at least 4.8 bits | 5.21 bits (ss_cold), met | 5.21 to 5.26 | model | `model` |
-| Model time gain against the two-core sweep of `vcdu_gain` | within 5 % | 0.79 % (ss_hot) | 0.03 to 0.79 | model against extracted `vcdu_pair` | `model` |
-| Failures of the self-checking bench around the model | 0 | 0 | 7231 conversions checked | RTL and model in Icarus | `logic_bench` |
+| Supply power at 1.2 V, 27 C, tt, full-scale sine, analog part | at most 1.2 mW | 0.871 mW | | extracted `vcdu_pair`, schematic `gro_tdc` | `power` |
+| ENOB at 49.71 MHz, -0.5 dBFS, ss_cold and ss_hot | at least 4.5 bits | 5.18 bits (ss_cold) | 5.18 to 5.27 | model | `model` |
+| ENOB (stretch) | at least 4.8 bits | 5.18 bits (ss_cold), met | 5.18 to 5.27 | model | `model` |
+| Model time gain against the two-core sweep of `vcdu_gain` | within 5 % | 0.66 % (ss_hot) | 0.03 to 0.66 | model against extracted `vcdu_pair` | `model` |
+| Failures of the self-checking bench around the model | 0 | 0 | 7471 conversions checked | RTL and model in Icarus | `logic_bench` |
 | Unknown outputs after reset | 0 | 0 | 150 reset cases | RTL and model in Icarus | `logic_bench` |
 | Route violations | 0 | 0 | | logic routed by the kit's stock flow | `logic_flow` |
-| Setup and hold slack at the slow Liberty, 5 % derate | at least 0 ns | setup +0.062 ns | hold +0.292 ns | routed logic | `logic_flow` |
-| Setup and hold slack at the fast Liberty, 5 % derate | at least 0 ns | setup +0.101 ns | hold +0.122 ns | routed logic | `logic_flow` |
+| Setup and hold slack at the slow Liberty, 5 % derate | at least 0 ns | setup +0.014 ns | hold +0.087 ns | routed logic | `logic_flow` |
+| Setup and hold slack at the fast Liberty, 5 % derate | at least 0 ns | setup +0.023 ns | hold +0.055 ns | routed logic | `logic_flow` |
 | Time gain within ±15 % of 5.0 ps/mV (stretch) | ±15 % | -23.6 % (ff_cold), missed | -23.6 to +2.8 | extracted `vcdu_pair` | `vcdu_gain` |
 
 The project adds rows of its own where a budget or a repair needs watching.
@@ -50,31 +50,56 @@ The project adds rows of its own where a budget or a repair needs watching.
 | Each core's delay slope against its mean, 0.15 to 0.35 V (ss_cold, ss_hot, ss_cold_cap_bcs) | within ±15 % | 6.1 % (ss_cold) | 4.5 to 6.1 | extracted `vcdu_pair` | `vcdu_gain` |
 | Time gain at ss_hot | at most 5.7 ps/mV | 5.03 ps/mV | | extracted `vcdu_pair` | `vcdu_gain` |
 | Ramp current from 0 to 0.40 V on the ramp node (ss_cold) | at most 1 % | 0.27 % | | extracted `vcdu_pair` | `ramp_current` |
-| Loaded ring stage at the slow corners | at most 58 ps | 51.0 ps (ss_cold) | 50.6 to 51.0 | schematic `gro_tdc` | `ring_stage` |
-| Loaded ring stage at the fast corners | at least 18 ps | 22.4 ps (ff_cold) | 22.4 to 23.8 | schematic `gro_tdc` | `ring_stage` |
-| Frozen-ring reads at ff_hot, one stop per phase | 0 bad reads | 0 | | schematic `gro_tdc` | `ring_freeze` |
-| Residual TDC zero offset, both orders, every corner | within ±0.25 step | -0.066 step (ff_hot) | -0.066 to +0.034 | schematic `gro_tdc` | `tdc_zero` |
-| Residual TDC zero offset at ss_cold and ss_hot | within ±0.15 step | -0.042 step (ss_cold) | -0.042 to +0.012 | schematic `gro_tdc` | `tdc_zero` |
+| Loaded ring stage at the slow corners | at most 58 ps | 50.9 ps (ss_cold) | 50.7 to 50.9 | schematic `gro_tdc` with wire estimates | `ring_stage` |
+| Loaded ring stage at the fast corners | at least 18 ps | 22.1 ps (ff_cold) | 22.1 to 23.4 | schematic `gro_tdc` with wire estimates | `ring_stage` |
+| Frozen-ring reads of 20 stops, bad at a routed capture time after `done`, every corner | 0 bad reads | 0 | 0 at every corner | schematic `gro_tdc` | `ring_freeze` |
+| Residual TDC zero offset, both orders, every corner | within ±0.25 step | -0.098 step (ff_hot) | -0.098 to +0.083 | schematic `gro_tdc` | `tdc_zero` |
+| Residual TDC zero offset at ss_cold and ss_hot | within ±0.15 step | -0.024 step (ss_hot) | -0.024 to -0.015 | schematic `gro_tdc` | `tdc_zero` |
 | Code steps against the ramp, every corner | 0 | 0 | 0 at every corner | extracted `vcdu_pair`, schematic `gro_tdc` | `adc_ramp` |
 | Codes at ss_cold_cap_bcs | at least 35 | 36 | | extracted `vcdu_pair`, schematic `gro_tdc` | `adc_ramp` |
 | Conversions with one input stepped out of range that neither follow their sweep nor set `over` (tt, ss_cold, ss_hot) | 0 | 0 | 0 at all three | extracted `vcdu_pair`, schematic `gro_tdc` | `over_range` |
+| Conversions beyond full scale (ss_cold, ss_hot) or below range (ss and ff, both temperatures) that neither read within one code of floor(gap / stage) nor set `over` | 0 | 0 | 0 at all four | extracted `vcdu_pair`, schematic `gro_tdc`, routed logic with its delays | `beyond_range` |
+| Analog part's share of the whole IP's 1.2 mW, tt, full-scale sine | at most 0.84 mW | 0.871 mW, missed | | extracted `vcdu_pair`, schematic `gro_tdc` | `power` |
+| Logic's share of the whole IP's 1.2 mW, tt, full-scale sine | at most 0.36 mW | 0.350 mW | zero input 0.259, beyond reach 0.430 | routed logic, simulated activity, typical Liberty | `logic_flow` |
 
-The model's noise term is an estimate from `.noise` on each core's amplifier (schematic), 0.18 to 0.22 mV rms for the pair over the corners. The codes per corner are 54 at tt, 40 at ss_cold and ss_hot, 68 at ff_cold, 64 at ff_hot and 36 at ss_cold_cap_bcs. The residual zero offset ρ leaves codes 0 and -1 each `1 - ρ` steps wide, 0.97 to 1.07 steps over the corners. The power does not include the co-simulated logic. The flow estimates the logic at 1.449 mW at the typical Liberty with the ring running one 1 ns window in every 10 ns, so the whole IP comes to about 2.26 mW (datasheet, "Power").
+The model's noise term is an estimate from `.noise` on each core's amplifier (schematic), 0.18 to 0.22 mV rms for the pair over the corners. The codes per corner are 54 at tt, 40 at ss_cold and ss_hot, 70 at ff_cold, 66 at ff_hot and 36 at ss_cold_cap_bcs. The residual zero offset ρ leaves codes 0 and -1 each `1 - ρ` steps wide, 0.92 to 1.10 steps over the corners. The whole IP draws 1.221 mW with the full-scale sine (analog part 0.871 mW on transistors, logic 0.350 mW), above the specification's 1.2 mW, and 1.061 mW with both inputs at zero (datasheet, "Power"). `ring_freeze` also prints the stops at which the two taps of a caught stage read alike at a capture time (2 to 9 of 20 in scratch runs), which the logic, reading one tap of each stage, decodes as phase k or k+1.
 
-`signoff run signoff/vcdu_pair.toml` judges the drawn pair alone: zero DRC errors, an LVS match with the schematic, and its ramp current within 0.27 % from 0 to 0.40 V at tt, ss_cold and ff_hot on the extracted netlist. It ends in `SIGNOFF PASS`, with its planted layout fault caught by LVS. The four planted faults of `signoff/ramtick.toml` are each caught: a Wilson gate wired to its drain by `time_gain`, narrow amplifier tails by `core_slope_flat`, the TDC's window closed from the replica stage by `enob` (3.41 bits at ss_cold, scratch run), and the decoder taking its laps from the counter at the wavefront by `logic_bench`.
+`signoff run signoff/vcdu_pair.toml` judges the drawn pair alone: zero DRC errors, an LVS match with the schematic, and its ramp current within 0.27 % from 0 to 0.40 V at tt, ss_cold and ff_hot on the extracted netlist. It ends in `SIGNOFF PASS`, with its planted layout fault caught by LVS. The four planted faults of `signoff/ramtick.toml` are each caught: a Wilson gate wired to its drain by `time_gain`, narrow amplifier tails by `core_slope_flat`, the TDC's window closed from the replica stage by `enob` (3.65 bits at ss_cold in the CI run's fault check), and the decoder taking its laps from the counter at the wavefront by `logic_bench`.
 
-The same rows at the crossings of the specification's ranges (ss at 1.32 V and 0 C, ff at 1.08 V and 100 C, ff at 1.08 V and 0 C with the largest MIM, tt with the smallest and the largest MIM) are in the design notes, section "Crossings", from `make crossings`. All rows are met there except one frozen-ring read at ss, 1.32 V, 0 C, which `signoff/pending` lists, and the stretch row on the time gain's spread, missed at ff, 1.08 V, 100 C (-18.0 %) and at tt with the smallest MIM (-19.7 %) as it is at the fast corners.
+The same rows at the crossings of the specification's ranges (ss at 1.32 V and 0 C, ff at 1.08 V and 100 C, ff at 1.08 V and 0 C with the largest MIM, tt with the smallest and the largest MIM) are in the design notes, section "Crossings", from `make crossings` on the design before the capture moved to `done` and the ring's switches were widened. All rows were met there except one frozen-ring read at ss, 1.32 V, 0 C and the stretch row on the time gain's spread, missed at ff, 1.08 V, 100 C (-18.0 %) and at tt with the smallest MIM (-19.7 %) as it is at the fast corners. The reworked `ring_freeze` reads no bad stop of 20 at ss, 1.32 V, 0 C on the present design (scratch `signoff sim` run at that corner), and the other crossings have not been run again.
 
-`signoff/pending` holds one item, the frozen-ring read at the crossing ss, 1.32 V, 0 C, which three recorded attempts did not mend without breaking another row (design notes, "Ring oscillator TDC"). It is not a row of either sign-off configuration, so both end in `SIGNOFF PASS`.
+`signoff/pending` holds four items: the analog part's share of the power, the whole IP's 1.05 mW aim, the check of the logic's Liberty power against the kit's standard-cell SPICE, which is not built, and the CI run's time. The first is a row of `signoff/ramtick.toml`, so that configuration ends in `SIGNOFF OPEN`, and `signoff/vcdu_pair.toml` ends in `SIGNOFF PASS`.
 
 ### Run time
 
-The CI run above, `.ci/run` on a clean clone on a machine of 8 cores with an empty HOME, took 59 minutes 8 seconds of wall time and 313 core-minutes of user and system time (`/usr/bin/time -v`), while a second job of up to four ngspice runs shared the machine (load average 10 to 13), so both figures are high. The ramp at tt alone took 1699 s of ngspice's analysis time there against 581 s on an idle machine. The run before the model, the logic bench and the flow were added (commit 6db8ac8, idle machine) took 18 minutes 28 seconds and 125 core-minutes. Alone at ss_cold, the model bench takes 2 minutes 22 seconds of wall time and 6.1 core-minutes, the flow 1 minute 49 seconds, and the logic bench half a minute, so the work of this release comes to about 180 core-minutes on an idle machine, 90 minutes of two cores. The whole-circuit ramp is the longest bench. Its cost is counted in ngspice's own figures (`rusage all` at the end of `benches/adc_ramp.sp`), so that it does not depend on the machine:
+The CI run above, `.ci/run` on a clean clone on this machine of 8 cores with an empty HOME and no other job, took 74 minutes 56 seconds of wall time and 512 core-minutes of user and system time (`/usr/bin/time -v`). The sign-off's rows took 59 minutes of it, its planted faults 10 and the pair's configuration under a minute, and `make test`, the layout and the routed logic's build about 4 minutes. This is well above the 200 core-minutes that keep a machine of 2 cores within 120 minutes, and `signoff/pending` lists it. The run of commit b4b7c3c, before this change, took 20 minutes 17 seconds and 136 core-minutes on an idle machine. With eight runs at once, each ngspice run on this machine goes about three and a half times slower than alone (the ramp at tt took 2077 s of ngspice's analysis time here, against 581 s alone), so the core-minutes measured here overstate what a machine of 2 cores would spend.
+
+Each bench's cost in the CI run above, as the wall time of its runs added up over its corners and samples while eight runs shared the machine:
+
+| Bench | Runs | Minutes, added up | Longest run, minutes |
+|---|---|---|---|
+| `adc_ramp` | 6 | 204.0 | 34.7 |
+| `model` | 6 | 45.7 | 8.4 |
+| `vcdu_window` | 80 | 44.7 | 0.8 |
+| `ring_freeze` | 6 | 26.0 | 4.7 |
+| `beyond_range` | 4 | 23.4 | 8.4 |
+| `vcdu_offset` | 40 | 22.8 | 0.7 |
+| `over_range` | 3 | 21.9 | 7.9 |
+| `tdc_zero` | 6 | 20.8 | 3.9 |
+| `vcdu_gain` | 6 | 20.6 | 3.5 |
+| `power` | 1 | 13.2 | 13.2 |
+| `logic_flow` | 1 | 4.5 | 4.5 |
+| `ring_stage` | 4 | 3.9 | 1.0 |
+| `logic_bench` | 1 | 1.3 | 1.3 |
+| `wilson_loop`, `ramp_current` | 7 | 0.1 | 0.0 |
+
+The whole-circuit ramp is the longest bench. Its cost is counted in ngspice's own figures (`rusage all` at the end of `benches/adc_ramp.sp`), so that it does not depend on the machine:
 
 | Ramp at tt | Accepted time points | Rejected time points | Iterations | Codes |
 |---|---|---|---|---|
 | First build: schematic, Gear, `trtol` 1 (design notes, "Whole-circuit benches") | 102243 | 42577 | 464180 | 54 |
-| This release: extracted `vcdu_pair`, trapezoidal rule, `xtrtol=7`, first conversion at 30 ns (CI run above) | 47615 (-53.4 %) | 19181 | 259686 (-44.1 %) | 54 |
+| Release of commit 1be1af6: extracted `vcdu_pair`, trapezoidal rule, `xtrtol=7` | 47615 (-53.4 %) | 19181 | 259686 (-44.1 %) | 54 |
+| This release (CI run above) | 49821 (-51.3 %) | 21531 | 272206 (-41.4 %) | 54 |
 
 ## Operating conditions
 
@@ -98,7 +123,7 @@ The CI run above, `.ci/run` on a clean clone on a machine of 8 cores with an emp
 | `clk` | in | 100 MHz clock |
 | `ibias` | in | 10 uA into the pin |
 | `code[7:0]` | out | two's complement, positive when `vinp` is above `vinn`, valid from the rising edge after the conversion |
-| `over` | out | input out of range, because a core did not fire, the ring did not freeze before the falling clock edge, the lap count is negative or the magnitude exceeds 127, and the code is saturated |
+| `over` | out | input out of range, because a core did not fire, `done` had not risen by the falling clock edge, the lap count is negative or the magnitude exceeds 127, and the code is saturated |
 | `valid` | out | high from the first whole conversion after reset |
 | `rst_n` | in | asynchronous reset of the logic, active low |
 
@@ -116,9 +141,9 @@ Every block is a hand-written SPICE subcircuit in `circuit/`, one block a file, 
 | `vcdu_bias` | `vcdu_bias.spice` | NMOS input mirror, one reference current for each Wilson source, amplifier tail bias, raised gate voltage |
 | `clock_buffer` | `clock_buffer.spice` | inverter chain giving `clk_int` and `clkb_int` to both cores |
 | `gro_tdc` | `gro_tdc.spice` | `tdc_front`, eight `gro_stage`, sixteen tap buffers |
-| `tdc_front` | `tdc_front.spice` | start and stop steps from the two core edges, a replica of the ring's start-up that closes the window T0 after the second edge, switch drivers, arbiter for `sign`, `done` raised about 0.4 ns of ring-like delay after the window closes, both held until `ring_rst` |
-| `gro_stage` | `gro_stage.spice` | two clocked main inverters with private rail-side window switches, a minimum cross-coupled keeper on the real rails, reset devices |
-| `ramtick_logic` | `rtl/ramtick_logic.sv` | reset synchronizer, two Johnson lap counters (taps 0 and 4), phase decoder, removal of the four zero phases with the clamp at zero, code register, `over`, `valid`, `ring_rst` |
+| `tdc_front` | `tdc_front.spice` | start and stop steps from the two core edges, a replica of the ring's start-up that closes the window T0 after the second edge, switch drivers, arbiter for `sign`, `done` raised 0.19 to 0.44 ns after the window closes through one ring-like stage with a gate load, both held until `ring_rst` |
+| `gro_stage` | `gro_stage.spice` | two clocked main inverters with private rail-side window switches at four times their width, a minimum cross-coupled keeper on the real rails, minimum reset devices |
+| `ramtick_logic` | `rtl/ramtick_logic.sv` | reset synchronizer, two six-bit Johnson lap counters (taps 0 and 4), capture of the taps and counters on `done`, phase decoder, removal of the four zero phases with the clamp at zero, code register, `over`, `valid`, `ring_rst` |
 
 The Wilson source is the low-voltage form (B. A. Minch, "Low-Voltage Wilson Current Mirrors in CMOS", ISCAS 2007), in which the input node drives the mirror gates and the middle devices sit on the raised gate `vcasc`. The transmission gate is NMOS-dominant, so the Wilson output follows the ramp. This keeps the ramp current within 0.3 % from 0 to 0.40 V at 1.08 V, slow, 0 C, where a PMOS-dominant gate acting as a cascode does not fit. While the clock is low the Wilson current flows to ground through the dummy path, so the source node waits at the ramp's start voltage.
 
@@ -142,21 +167,21 @@ To set up a fresh machine and pass the tests, run:
 bash .ci/run
 ```
 
-It installs the packages it uses, builds the logic, runs `make test` (the directed logic testbench, the bench around the model and the Python tests), draws the layout, prints `signoff/pending` and runs both sign-off configurations. To set up a fresh machine and run the main job, the full-scale ramp at tt on the extracted pair with the logic co-simulated, and print its codes, run:
+It installs the packages it uses, builds the logic, runs `make test` (the directed logic testbench, the bench around the model, the routed netlist against the RTL around the model, which runs the flow first if its routed netlist is missing, and the Python tests), draws the layout, builds the routed logic with its delays for co-simulation (`make gate-logic`), prints `signoff/pending` and runs both sign-off configurations. To set up a fresh machine and run the main job, the full-scale ramp at tt on the extracted pair with the logic co-simulated, and print its codes, run:
 
 ```
 bash .ci/ramp
 ```
 
-The ramp at tt took 581 s of ngspice's analysis time when run alone (design notes, "Whole-circuit benches"); `make ramp` runs it once the machine is set up. `make test` alone takes about a minute. To run one bench at one corner while you work, use `signoff sim signoff/ramtick.toml BENCH --corner CORNER --samples 0`. `make flow` runs the logic through the kit's stock OpenROAD flow and its timing at both Liberty corners (about 2 minutes). After a whole sign-off, `make model-records` runs the longer records on the model (DNL and INL, spectra at four frequencies, ENOB at every corner) and `make plots` redraws the datasheet's curves, and `doc/plots/datasheet_tables.py --run "..."` rewrites its results tables from the run. `make crossings` runs each block's shortest bench once at the crossing corners, from `benches/crossings/crossings.toml`, which CI does not run, and writes the table in the design notes, two runs at a time.
+The ramp at tt took 581 s of ngspice's analysis time when run alone (design notes, "Whole-circuit benches"); `make ramp` runs it once the machine is set up. `make test` alone takes about a minute. To run one bench at one corner while you work, use `signoff sim signoff/ramtick.toml BENCH --corner CORNER --samples 0`. `make flow` runs the logic through the kit's stock OpenROAD flow, its timing at both Liberty corners and its power from simulated activity (about 4 minutes), and `make gate-logic` then writes its SDF at the slow and fast Liberty and compiles the routed netlist for `d_cosim`, checking that Icarus applied the delays. After a whole sign-off, `make model-records` runs the longer records on the model (DNL and INL, spectra at four frequencies, ENOB at every corner) and `make plots` redraws the datasheet's curves, and `doc/plots/datasheet_tables.py --run "..."` rewrites its results tables from the run. `make crossings` runs each block's shortest bench once at the crossing corners, from `benches/crossings/crossings.toml`, which CI does not run, and writes the table in the design notes, two runs at a time.
 
 | Folder | Contents |
 |---|---|
 | `circuit/` | SPICE subcircuits, one block a file |
 | `layout/` | the drawing script of `vcdu_pair` and the script of its picture |
-| `rtl/` | conversion logic and its `d_cosim` wrapper |
+| `rtl/` | conversion logic and its `d_cosim` wrappers for the RTL and the routed netlist |
 | `model/` | real-number model of the converter and its conversion run |
-| `flow/` | the logic's stock-flow configuration, constraints and script |
+| `flow/` | the logic's stock-flow configuration, constraints, timing, SDF and power scripts, and the gate-level runs around the model |
 | `benches/` | ngspice testbenches, their scripts in `post/`, the shared logic hookup in `common/`, the model's block runs and figures in `model/`, the logic bench's runner in `logic/`, the crossings' configuration and runner in `crossings/` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | logic testbenches, Python tests, their cases, planted faults |

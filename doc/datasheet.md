@@ -18,18 +18,18 @@ Every figure in this datasheet names the run that made it and its view. The tran
 | Time gain, nominal | 5.0 ps/mV, the design target against which the spread over the corners is stated |
 | TDC step | one loaded ring stage |
 
-The time gain G and the ring stage both move with the process corner, supply and temperature, so the size of one code (the LSB, the stage divided by G) moves with them. The table gives them from the CI run of commit 1be1af6 (extracted `vcdu_pair` for G, schematic `gro_tdc` for the stage).
+The time gain G and the ring stage both move with the process corner, supply and temperature, so the size of one code (the LSB, the stage divided by G) moves with them. The table gives them from the CI run of commit 6f3e095 (extracted `vcdu_pair` for G, schematic `gro_tdc` with its wire estimates for the stage), with the stage at tt and at `ss_cold_cap_bcs` from `signoff sim` runs of `ring_stage` on the same design.
 
 | Corner | Process, supply, temperature | G (ps/mV) | Stage (ps) | LSB (mV) | Codes over ±200 mV |
 |---|---|---|---|---|---|
-| tt | tt, 1.2 V, 27 C | 4.35 | 32.6 | 7.50 | 54 |
-| ss_cold | ss, 1.08 V, 0 C | 5.14 | 51.0 | 9.91 | 40 |
-| ss_hot | ss, 1.08 V, 100 C | 5.03 | 50.6 | 10.07 | 40 |
-| ff_cold | ff, 1.32 V, 0 C | 3.82 | 22.4 | 5.88 | 68 |
-| ff_hot | ff, 1.32 V, 100 C | 3.85 | 23.8 | 6.17 | 64 |
-| ss_cold_cap_bcs | ss, 1.08 V, 0 C, smallest MIM | 4.44 | 51.0 | 11.49 | 36 |
+| tt | tt, 1.2 V, 27 C | 4.35 | 32.4 | 7.45 | 54 |
+| ss_cold | ss, 1.08 V, 0 C | 5.14 | 50.9 | 9.90 | 40 |
+| ss_hot | ss, 1.08 V, 100 C | 5.03 | 50.7 | 10.08 | 40 |
+| ff_cold | ff, 1.32 V, 0 C | 3.82 | 22.1 | 5.80 | 70 |
+| ff_hot | ff, 1.32 V, 100 C | 3.85 | 23.4 | 6.09 | 66 |
+| ss_cold_cap_bcs | ss, 1.08 V, 0 C, smallest MIM | 4.44 | 50.9 | 11.47 | 36 |
 
-Codes 0 and -1 lie either side of zero (mid-riser). At full scale the magnitude reaches 17 to 33 depending on the corner. A later start-up calibration of G against a known input can remove the spread.
+Codes 0 and -1 lie either side of zero (mid-riser). At full scale the magnitude reaches 17 to 34 depending on the corner. A later start-up calibration of G against a known input can remove the spread.
 
 ## Ports
 
@@ -48,35 +48,43 @@ Inside the IP the analog part (`circuit/ramtick.spice`) passes `tap[15:0]`, `sig
 
 ## Conversion and timing
 
-Each rising edge of `clk` starts a conversion. Both cores start equal ramps on their capacitors, and a core's output rises when its ramp crosses its input. The ring runs from the first core edge until a fixed time T0 after the second, and then freezes. On the falling edge the logic captures the frozen ring, its lap counts, the arbiter's `sign` and `done` (both cores fired and the ring froze at least 0.4 ns before the edge). The magnitude is the ring's count less the four phases of T0, clamped at zero, and the code is
+Each rising edge of `clk` starts a conversion. Both cores start equal ramps on their capacitors, and a core's output rises when its ramp crosses its input. The ring runs from the first core edge until a fixed time T0 after the second, and then freezes. `done` rises a fixed ring-like delay after the window has closed, and its rising edge captures the frozen ring phase and both lap counts in the logic. On the falling edge the logic samples `sign` and `done`. The magnitude is the ring's count less the four phases of T0, clamped at zero, and the code is
 
     code = sign ? -1 - magnitude : magnitude
 
-where `sign` is high when `vinp` lies below `vinn`. An ideal converter of LSB q therefore gives `code = floor(x / q + rho)` for an input x ≥ 0 and `-1 - floor(-x / q + rho)` below zero, where rho is the TDC's residual zero in steps (within ±0.07 step over the corners, see Results).
+where `sign` is high when `vinp` lies below `vinn`. An ideal converter of LSB q therefore gives `code = floor(x / q + rho)` for an input x ≥ 0 and `-1 - floor(-x / q + rho)` below zero, where rho is the TDC's residual zero in steps (within ±0.1 step over the corners, see Results).
 
-| Time after the rising edge | Event |
-|---|---|
-| 0 | conversion starts, `ring_rst` falls through the logic |
-| 1.7 to 3.5 ns | core edges over the input range, all corners |
-| up to about 4.1 ns | ring frozen at the slow corners (latest core edge 3.42 ns over 40 mismatch samples, `vcdu_window`, and 0.63 ns from a core edge through the stop path and T0 at ss_cold, scratch run on `gro_tdc`), `done` about 0.45 ns later |
-| 5 ns | falling edge, the logic captures the ring and raises `ring_rst` |
-| 10 ns | `code`, `over` and `valid` of this conversion change at the next rising edge |
+| Time after the rising edge | Event | Slow corners (ss, 1.08 V) | Fast corners (ff, 1.32 V) |
+|---|---|---|---|
+| 0 | conversion starts | | |
+| `ring_rst` released at the ring | through the routed logic and the kit buffer | 1.36 to 1.53 ns | 0.58 to 0.65 ns |
+| core edges | inputs from 0.15 to 0.35 V, mismatch included | up to 3.42 ns | from 1.76 ns |
+| ring frozen | latest core edge, stop path and T0 | up to about 4.1 ns | |
+| `done` rises | after the window closes | 0.44 ns later | 0.19 to 0.21 ns later |
+| taps and lap counts captured | `done` through the logic's capture tree | 0.39 to 0.40 ns after `done` | 0.16 ns after `done` |
+| 5 ns | falling edge, `sign` and `done` sampled | 0.39 ns into the clock tree | 0.16 ns into the clock tree |
+| after the falling edge | logic raises `ring_rst`, which clears the lap counters and releases `sign` and `done` | | |
+| 10 ns | `code`, `over` and `valid` of this conversion change at the next rising edge | | |
+
+The release of `ring_rst` comes from the routed logic's timing at the slow and fast Liberty (`flow/sta.tcl`, routed delays from the clock edge of 1.25 to 1.42 ns and 0.52 to 0.60 ns) plus the kit buffer (0.107 and 0.053 ns). The core edges come from `vcdu_gain` and `vcdu_window` on the extracted pair, the `done` delays from `ring_freeze` on the TDC's schematic, and the capture latencies from the routed logic. A `done` arriving up to 0.34 ns after the falling edge at the slow Liberty (0.15 ns at the fast one) is still sampled high, and the logic's constraints show that every `done` of an input inside the range arrives in time.
 
 The code of a conversion appears one clock period after its start, and holds for one period. Sample it on the falling edge, or on the next rising edge with the output delay that your timing allows (the logic's flow assumes a user flip-flop with 4 ns of the period left for its path).
 
-`over` is set and the code saturates to 127 or -128 when a core did not fire, when the ring did not freeze 0.4 ns before the falling edge (an input far beyond range), when the lap count is negative, or when the magnitude exceeds 127.
+`over` is set and the code saturates to 127 or -128 when a core did not fire, when `done` had not risen by the falling edge (an input far beyond range), when the lap count is negative, or when the magnitude exceeds 127.
 
 `rst_n` clears the logic at once and is released through two flip-flops on `clk`. Hold it low for at least one clock period. After its release the second rising edge ends the reset, the third starts the first whole conversion, and its code appears at the fourth with `valid` high. `valid` stays low until then, so no conversion that never ran is marked valid.
 
 ## Power
 
-| Part | Power at 1.2 V, 27 C, tt | Run and view |
-|---|---|---|
-| Analog part, converting a ramp | 0.807 mW | `power`, extracted `vcdu_pair` and schematic `gro_tdc`, CI run of commit 1be1af6 |
-| Logic | 1.449 mW, an estimate | the flow's power report at the typical Liberty (`logic_flow`, CI run of commit 1be1af6), with the ring running for one 1 ns window in every 10 ns |
-| Sum | 2.256 mW | |
+The whole IP's power is the sum of the analog part on transistors and the logic from its simulated activity, at 1.2 V, 27 C, tt.
 
-The specification's 1.2 mW row covers the analog part on transistors, which it meets. The logic's figure is the flow's estimate from assumed activity: the lap counters and their clock trees run at the ring's lap rate (about 1.9 GHz at tt) while the window is open, which at full scale is 0.87 ns of time difference and 0.14 ns of T0. An input far beyond range keeps the ring running until the falling edge and raises the logic's power.
+| Input | Analog part | Logic | Whole IP |
+|---|---|---|---|
+| both inputs at 0.25 V | 0.802 mW | 0.259 mW | 1.061 mW |
+| full-scale sine at 49.71 MHz, -0.5 dBFS | 0.871 mW | 0.350 mW | 1.221 mW |
+| `vinp` beyond the ramp's reach | 1.277 mW | 0.430 mW | 1.707 mW |
+
+The analog part comes from `power` (extracted `vcdu_pair`, schematic `gro_tdc`, logic co-simulated, CI run of commit 6f3e095), with 16 conversions of the sine, then 8 at zero and 8 with `vinp` at 0.7 V. The logic's figures come from the routed netlist simulated around the real-number model in Icarus for 1024 conversions at each input (`vinp` at 1.10 V beyond reach), with its activity read into OpenSTA at the typical Liberty (`logic_flow`, same run). OpenSTA adds the kit Liberty's unconditional clock power group of each flip-flop to its conditional ones, which would count 0.201 mW of the sine's figure twice, so the flow reads a copy of the Liberty without those groups; an idle flip-flop then gives 3.20 uW against 3.17 uW worked by hand from the tables. The logic's figure has not been checked against the kit's standard-cell SPICE. With the sine the whole IP draws 1.221 mW, above the 1.2 mW of the specification, and the row stays open in `signoff/pending`. Most of the rise over the first build's analog part (0.778 mW with the same sine) comes from the ring's wider window switches, which keep the code count with the wire of a drawn ring on its nodes. An input beyond reach keeps the ring and the lap counters running until the falling edge.
 
 ## Results
 
@@ -84,7 +92,7 @@ Each row gives the least and the greatest value over the corners with the corner
 
 <!-- results begin -->
 
-Generated by `doc/plots/datasheet_tables.py` from the CI run of commit 1be1af6 (2026-12-21, `.ci/run` on a clean clone); do not edit by hand.
+Generated by `doc/plots/datasheet_tables.py` from the CI run of commit 6f3e095 (2026-12-21, `.ci/run` on a clean clone); do not edit by hand.
 
 ### Extracted layout
 
@@ -98,12 +106,14 @@ Generated by `doc/plots/datasheet_tables.py` from the CI run of commit 1be1af6 (
 | Ramp current from 0 to 0.40 V on the ramp node | at most 1 % |  | 0.265 (ss_cold) |  | extracted `vcdu_pair` | `ramp_current` |
 | Time gain at ss_hot | at most 5.7 ps/mV |  | 5.027 (ss_hot) |  | extracted `vcdu_pair` | `vcdu_gain` |
 | Time gain against the nominal 5.0 ps/mV (stretch) | within ±15 % | -23.6 (ff_cold) | -13 | 2.811 (ss_cold) | extracted `vcdu_pair` | `vcdu_gain` |
-| Codes across the ±200 mV ramp, logic co-simulated | at least 32 | 36 (ss_cold_cap_bcs) | 54 | 68 (ff_cold) | extracted `vcdu_pair`, schematic `gro_tdc` | `adc_ramp` |
+| Codes across the ±200 mV ramp, logic co-simulated | at least 32 | 36 (ss_cold_cap_bcs) | 54 | 70 (ff_cold) | extracted `vcdu_pair`, schematic `gro_tdc` | `adc_ramp` |
 | Codes at ss_cold_cap_bcs | at least 35 |  | 36 (ss_cold_cap_bcs) |  | extracted `vcdu_pair`, schematic `gro_tdc` | `adc_ramp` |
 | Missing codes | 0 |  | 0 at all 6 corners |  | extracted `vcdu_pair`, schematic `gro_tdc` | `adc_ramp` |
 | Code steps against the ramp | 0 |  | 0 at all 6 corners |  | extracted `vcdu_pair`, schematic `gro_tdc` | `adc_ramp` |
 | Out-of-range conversions neither in line nor flagged | 0 |  | 0 at all 3 corners |  | extracted `vcdu_pair`, schematic `gro_tdc` | `over_range` |
-| Supply power at 1.2 V, 27 C, converting, without the logic | at most 1.2 mW |  | 0.807 |  | extracted `vcdu_pair`, schematic `gro_tdc` | `power` |
+| Conversions beyond or below range, routed logic, neither within one code nor flagged | 0 |  | 0 at all 4 corners |  | extracted `vcdu_pair`, schematic `gro_tdc`, routed logic with its delays | `beyond_range` |
+| Supply power at 1.2 V, 27 C, full-scale sine, without the logic | at most 1.2 mW |  | 0.871 |  | extracted `vcdu_pair`, schematic `gro_tdc` | `power` |
+| The same, against its share of the 1.2 mW | at most 0.84 mW |  | 0.871 |  | extracted `vcdu_pair`, schematic `gro_tdc` | `power` |
 
 `vcdu_pair` alone (its own sign-off configuration) keeps its ramp current within 0.061 % at tt, 0.265 % at ss_cold, 0.049 % at ff_hot from 0 to 0.40 V on the extracted netlist.
 
@@ -112,33 +122,33 @@ Generated by `doc/plots/datasheet_tables.py` from the CI run of commit 1be1af6 (
 | Row | Limit | Min | Typ (tt) | Max | View | Bench |
 |---|---|---|---|---|---|---|
 | Wilson loop phase margin | at least 45 degrees | 77.7 (tt) | 77.7 | 80 (ff_hot) | schematic `vcdu_core` | `wilson_loop` |
-| Loaded ring stage at the slow corners | at most 58 ps | 50.6 (ss_hot) |  | 51 (ss_cold) | schematic `gro_tdc` | `ring_stage` |
-| Loaded ring stage at the fast corners | at least 18 ps | 22.4 (ff_cold) |  | 23.8 (ff_hot) | schematic `gro_tdc` | `ring_stage` |
-| Frozen-ring reads at ff_hot, one stop a phase | 0 |  | 0 (ff_hot) |  | schematic `gro_tdc` | `ring_freeze` |
-| Residual TDC zero, worst of both orders | within ±0.25 step | -0.066 (ff_hot) | 0.034 | 0.034 (tt) | schematic `gro_tdc` | `tdc_zero` |
-| Residual TDC zero at ss_cold and ss_hot | within ±0.15 step | -0.042 (ss_cold) |  | 0.012 (ss_hot) | schematic `gro_tdc` | `tdc_zero` |
+| Loaded ring stage at the slow corners | at most 58 ps | 50.7 (ss_hot) |  | 50.9 (ss_cold) | schematic `gro_tdc` | `ring_stage` |
+| Loaded ring stage at the fast corners | at least 18 ps | 22.1 (ff_cold) |  | 23.4 (ff_hot) | schematic `gro_tdc` | `ring_stage` |
+| Frozen-ring reads of 20 stops, bad at a routed capture time after done | 0 |  | 0 at all 6 corners |  | schematic `gro_tdc` | `ring_freeze` |
+| Residual TDC zero, worst of both orders | within ±0.25 step | -0.098 (ff_hot) | 0.083 | 0.083 (tt) | schematic `gro_tdc` | `tdc_zero` |
+| Residual TDC zero at ss_cold and ss_hot | within ±0.15 step | -0.024 (ss_hot) |  | -0.015 (ss_cold) | schematic `gro_tdc` | `tdc_zero` |
 
 ### Model
 
 | Row | Limit | Min | Typ (tt) | Max | View | Bench |
 |---|---|---|---|---|---|---|
-| ENOB at 49.71 MHz, -0.5 dBFS, 1024 conversions | at least 4.5 bits | 5.206 (ss_cold) |  | 5.264 (ss_hot) | model | `model` |
-| ENOB (stretch) | at least 4.8 bits | 5.206 (ss_cold) |  | 5.264 (ss_hot) | model | `model` |
-| Model time gain against `vcdu_gain` | at most 5 % | 0.032 (ff_cold) | 0.056 | 0.786 (ss_hot) | model | `model` |
+| ENOB at 49.71 MHz, -0.5 dBFS, 1024 conversions | at least 4.5 bits | 5.177 (ss_cold) |  | 5.268 (ss_hot) | model | `model` |
+| ENOB (stretch) | at least 4.8 bits | 5.177 (ss_cold) |  | 5.268 (ss_hot) | model | `model` |
+| Model time gain against `vcdu_gain` | at most 5 % | 0.029 (ff_cold) | 0.133 | 0.662 (ss_hot) | model | `model` |
 
 The longer records on the model (`make model-records`), from the same run's parameters:
 
-- density ss_cold: 42 inner codes, DNL -0.059 to +0.081 LSB, INL -0.193 to +0.214 LSB
-- spectrum ss_cold 1.00 MHz: SINAD 32.64 dB, ENOB 5.129 bits
-- spectrum ss_cold 9.99 MHz: SINAD 32.70 dB, ENOB 5.139 bits
-- spectrum ss_cold 24.93 MHz: SINAD 32.97 dB, ENOB 5.185 bits
-- spectrum ss_cold 49.78 MHz: SINAD 33.10 dB, ENOB 5.206 bits
-- enob ss_cold 1.08 V 0 C: 5.209 bits at 49.71 MHz
+- density ss_cold: 42 inner codes, DNL -0.051 to +0.053 LSB, INL -0.190 to +0.195 LSB
+- spectrum ss_cold 1.00 MHz: SINAD 32.70 dB, ENOB 5.140 bits
+- spectrum ss_cold 9.99 MHz: SINAD 32.70 dB, ENOB 5.140 bits
+- spectrum ss_cold 24.93 MHz: SINAD 32.83 dB, ENOB 5.161 bits
+- spectrum ss_cold 49.78 MHz: SINAD 32.93 dB, ENOB 5.178 bits
+- enob ss_cold 1.08 V 0 C: 5.172 bits at 49.71 MHz
 - enob ss_hot 1.08 V 100 C: 5.259 bits at 49.71 MHz
-- enob tt 1.20 V 27 C: 5.502 bits at 49.71 MHz
-- enob ff_cold 1.32 V 0 C: 5.923 bits at 49.71 MHz
-- enob ff_hot 1.32 V 100 C: 5.933 bits at 49.71 MHz
-- enob ss_cold_cap_bcs 1.08 V 0 C: 5.008 bits at 49.71 MHz
+- enob tt 1.20 V 27 C: 5.560 bits at 49.71 MHz
+- enob ff_cold 1.32 V 0 C: 5.991 bits at 49.71 MHz
+- enob ff_hot 1.32 V 100 C: 5.946 bits at 49.71 MHz
+- enob ss_cold_cap_bcs 1.08 V 0 C: 5.031 bits at 49.71 MHz
 
 ### Logic
 
@@ -147,10 +157,11 @@ The longer records on the model (`make model-records`), from the same run's para
 | Failures of the bench around the model | 0 | 0 | RTL in Icarus | `logic_bench` |
 | Unknown outputs after reset | 0 | 0 | RTL in Icarus | `logic_bench` |
 | Route violations | 0 | 0 | routed logic | `logic_flow` |
-| Setup slack, slow Liberty, 5 % derate | at least 0 ns | 0.062 | routed logic | `logic_flow` |
-| Hold slack, slow Liberty, 5 % derate | at least 0 ns | 0.292 | routed logic | `logic_flow` |
-| Setup slack, fast Liberty, 5 % derate | at least 0 ns | 0.101 | routed logic | `logic_flow` |
-| Hold slack, fast Liberty, 5 % derate | at least 0 ns | 0.122 | routed logic | `logic_flow` |
+| Setup slack, slow Liberty, 5 % derate | at least 0 ns | 0.014 | routed logic | `logic_flow` |
+| Hold slack, slow Liberty, 5 % derate | at least 0 ns | 0.087 | routed logic | `logic_flow` |
+| Setup slack, fast Liberty, 5 % derate | at least 0 ns | 0.023 | routed logic | `logic_flow` |
+| Hold slack, fast Liberty, 5 % derate | at least 0 ns | 0.055 | routed logic | `logic_flow` |
+| Power at 1.2 V, tt, full-scale sine, simulated activity | at most 0.36 mW | 0.35 | routed logic, typical Liberty | `logic_flow` |
 
 <!-- results end -->
 
@@ -162,19 +173,19 @@ The curves are drawn by `make plots` (`doc/plots/datasheet_plots.py`) from the r
 
 ![Code against a slow ramp](ramp_codes.png)
 
-Code against a slow ramp of 128 conversions from -200 to +200 mV (`adc_ramp`, extracted `vcdu_pair`, schematic `gro_tdc`, logic co-simulated, CI run of commit 1be1af6) at ss_cold, tt and ff_hot.
+Code against a slow ramp of 128 conversions from -200 to +200 mV (`adc_ramp`, extracted `vcdu_pair`, schematic `gro_tdc`, logic co-simulated, CI run of commit 6f3e095) at ss_cold, tt and ff_hot.
 
 ![Each core's delay against its input](core_delay.png)
 
-Each core's delay from the clock edge against its own input, and its error from a straight line in percent of its span (`vcdu_gain`, extracted `vcdu_pair`, CI run of commit 1be1af6). The two cores bend alike, so the differential linearity error stays within 0.44 % of span.
+Each core's delay from the clock edge against its own input, and its error from a straight line in percent of its span (`vcdu_gain`, extracted `vcdu_pair`, CI run of commit 6f3e095). The two cores bend alike, so the differential linearity error stays within 0.44 % of span.
 
 ![Model spectrum near Nyquist](model_spectrum.png)
 
-Spectrum of the model's 1024 codes of a 49.71 MHz sine at -0.5 dBFS at ss_cold (`model`, CI run of commit 1be1af6).
+Spectrum of the model's 1024 codes of a 49.71 MHz sine at -0.5 dBFS at ss_cold (`model`, CI run of commit 6f3e095).
 
 ![Model DNL and INL](model_dnl_inl.png)
 
-DNL and INL of the model at ss_cold by code density over a slow ramp of 8192 conversions slightly beyond full scale (`make model-records` on the parameters of the CI run of commit 1be1af6). Codes 0 and -1 are 1 - rho steps wide.
+DNL and INL of the model at ss_cold by code density over a slow ramp of 8192 conversions slightly beyond full scale (`make model-records` on the parameters of the CI run of commit 6f3e095). Codes 0 and -1 are 1 - rho steps wide.
 
 ![vcdu_pair layout](vcdu_pair_layout.png)
 
@@ -183,9 +194,9 @@ Layout of `vcdu_pair`, 133.3 by 35.7 um, drawn by `layout/vcdu_pair.py` (`make l
 ## Known limits
 
 - The time gain moves from 3.82 ps/mV at ff_cold to 5.14 ps/mV at ss_cold, which misses the ±15 % stretch row against the 5.0 ps/mV nominal at tt and the fast corners. Calibrate G at start-up against a known input if your loop needs an absolute scale.
-- A ring stage caught exactly mid-swing when the window closes regenerates through its keeper. At ss, 1.32 V, 0 C one of 18 stops of `ring_freeze` settled only 0.93 ns after the window closed, so a capture 0.5 ns after the freeze read one phase low. Such a stop lies on a code boundary, and the lap count stays right because the logic reads the counter away from the wavefront.
+- A ring stage caught mid-swing when the window closes can leave its two taps alike for more than half a nanosecond. The logic reads one tap of each stage, so such a stage gives phase k or k+1 and the code moves by at most one, but `tap[15:8]` then disagree with `tap[7:0]` at the capture. `ring_freeze` counts 2 to 9 of its 20 stops so at each corner.
 - The model's noise is an estimate from `.noise`, because ngspice has no periodic noise analysis.
-- The logic's power is the flow's estimate from assumed activity.
+- The whole IP draws 1.221 mW with a full-scale sine, above the specification's 1.2 mW.
 
 ## Using the model
 

@@ -99,7 +99,7 @@ The design keeps its minimum keeper, and the early read stays in `signoff/pendin
 
 **Latency from a core edge to the window.** The start path takes about 190 ps at ff_hot and 400 ps at ss_cold. The stop path, T0 included, takes 287 ps at ff_hot and 633 ps at ss_cold, so a core edge at 3.6 ns freezes the ring by 4.23 ns at ss_cold, and `done` rises by 4.66 ns (scratch runs on `gro_tdc` with kit-buffered edges, gap 200 ps).
 
-**Wire on the ring's nodes slowed the stage toward 60 ps.** A floorplan of the ring as it will be drawn folds it into two rows (stages 0 to 3 above, 7 to 4 below), so every hop, the wrap-around included, spans one cell pitch of about 12.5 um, and puts 21 um of Metal2 on each ring node, 3.6 fF at the kit's 0.169 fF/um. The stage of the first build gains about 2.5 ps for every femtofarad on its nodes (51.0, 56.0 and 61.1 ps at 0, 2 and 4 fF at `ss_cold_cap_bcs`, scratch runs of `ring_stage`), which would have left about 32 codes there. Wider main devices made it slower. The window switches went from twice to four times the main width, and the reset device and its dummy from 0.3 to 0.15 um, which gives 50.88 ps at ss_cold and `ss_cold_cap_bcs` with the wire, and 36 codes in the ramp at `ss_cold_cap_bcs`. Switches at three times the main width gave 52.85 ps with 3 fF, and the PMOS switch alone at four times 54.5 ps. The replica and the delay stages of `tdc_front` carry the same wire, and a smaller centring load (2.4/1.6 um) keeps the residual zero within +0.083 step (tt) to -0.098 step (ff_hot).
+**Wire on the ring's nodes slowed the stage toward 60 ps.** A floorplan of the ring as it will be drawn folds it into two rows (stages 0 to 3 above, 7 to 4 below), so every hop, the wrap-around included, spans one cell pitch of about 12.5 um, and puts 21 um of Metal2 on each ring node, 3.6 fF at the kit's 0.169 fF/um. The stage of the first build gains about 2.5 ps for every femtofarad on its nodes (51.0, 56.0 and 61.1 ps at 0, 2 and 4 fF at `ss_cold_cap_bcs`, scratch runs of `ring_stage`), which would have left about 32 codes there. Wider main devices made it slower. The window switches went from twice to four times the main width, and the reset device and its dummy from 0.3 to 0.15 um, which gives 50.88 ps at ss_cold and `ss_cold_cap_bcs` with the wire, and 36 codes in the ramp at `ss_cold_cap_bcs`. Switches at three times the main width gave 52.85 ps with 3 fF, the PMOS switch alone at four times 54.5 ps, and the NMOS switch alone at four times 56.63 ps with the 3.6 fF of the floorplan (scratch runs of `ring_stage` at `ss_cold_cap_bcs`). The wider switches cost power: the analog part draws 0.871 mW with a full-scale sine at tt against 0.778 mW before (`power`), most of it in the switch drivers, so the whole IP comes to 1.221 mW with the logic and the power row stays open. The replica and the delay stages of `tdc_front` carry the same wire, and a smaller centring load (2.4/1.6 um) keeps the residual zero within +0.083 step (tt) to -0.098 step (ff_hot).
 
 **`done` 562 ps after the close at ss_cold.** The wider switches load `windowb` twice as much, so it rises later and the four-stage `done` delay started later. One full-size stage with a 2.5/1.67 um gate load on each side now follows the NAND, and `done` rises 425, 430, 189, 202 and 273 ps after the close at ss_cold, ss_hot, ff_cold, ff_hot and tt (`ring_freeze`).
 
@@ -197,6 +197,8 @@ The wall time of the ramp fell from 886 to 553 s at tt and from 862 to 555 s at 
 The trapezoidal runs are `signoff sim` of `adc_ramp` at one corner each, with `rusage all`; their ramps took 581 s at tt and 628 s at ss_cold of ngspice's analysis time, against 1051 s and 1149 s in the CI run with eight runs beside them.
 
 **Codes 0 and -1 are wide.** At tt, codes 0 and -1 each cover 6 of the 128 ramp conversions, where the other codes cover 2 or 3 (`adc_ramp`, tt). The shortest windows are lost in the TDC front end, as the scratch runs at ss_cold showed for gaps up to 120 ps. The window now closes a replica start-up after the second core edge, and codes 0 and -1 take three conversions each at tt (see "Zero offset centred by a replica start" and "Codes 0 and -1 in the ramp" under the ring oscillator TDC).
+
+**CI run time past its budget.** The CI run of commit 6f3e095 took 74 minutes 56 seconds and 512 core-minutes on 8 cores, against 20 minutes and 136 core-minutes for the release before it. The new benches add about 80 core-minutes (`ring_freeze` at every corner, `beyond_range`, the longer `power` run, the flow and the gate-level runs in `make test`), and with eight ngspice runs at once each run went about three and a half times slower than alone, so the ramp took 2077 s of analysis time at tt against 581 s alone, with nearly the same 49821 accepted time points. The budget stays open in `signoff/pending`.
 
 **Icarus left the routed netlist at zero delay.** Its SDF reader stops at the first condition that it cannot parse (the kit's `A1 == 1'b0 & A2 == 1'b0`) and then runs every cell at zero delay, with no error. `flow/write_sdf.tcl` drops the conditional groups, which every arc also has as an unconditional IOPATH, and the timing check groups, which Icarus does not run. The clear and preset arcs came out at zero delay until OpenSTA was told to time them (`sta_preset_clear_arcs_enabled`).
 
