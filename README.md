@@ -14,7 +14,7 @@ Ramtick is a hard IP on IHP SG13G2 that measures a differential voltage 100 mill
                                                 └──────────────────────┘  ring_rst   └────────────────┘
 ```
 
-On each rising clock edge both cores start equal ramps on their MIM capacitors. A core's output rises when its ramp crosses its own input, so the time between the two output edges is proportional to `vinp - vinn`. The ring starts at the first core edge. The second core edge releases a replica of the ring's start-up, and the window closes a time T0 after that edge, so that even two nearly equal edges give a window several stages long and the start-up loss is the same in every window. `done` rises a fixed ring-like delay after the window has closed, and its rising edge captures the frozen ring phase and both lap counts, so the capture never sees a moving ring whatever the latency of the logic's clock tree. At the falling clock edge the logic samples `sign` and `done`, and a `done` that has not risen by then marks the conversion as out of range. The count is `16 * laps + phase`; the logic removes the four phases that T0 adds and reads what lies below zero as zero, so the magnitude is `max(16 * laps + phase - 4, 0)`. A negative lap count, which only a missed counter edge can give, sets `over`. The code is `sign ? ~magnitude : magnitude` and appears at the next rising edge, so codes 0 and -1 lie either side of zero, each one step wide. `rst_n` clears the logic at once and is released through two flip-flops on `clk`.
+On each rising clock edge both cores start equal ramps on their MIM capacitors. A core's output rises when its ramp crosses its own input, so the time between the two output edges is proportional to `vinp - vinn`. The ring starts at the first core edge. The second core edge releases a replica of the ring's start-up, and the window closes a time T0 after that edge, so that even two nearly equal edges give a window several stages long and the start-up loss is the same in every window. `done` rises a fixed ring-like delay after the window has closed, and its rising edge captures the frozen ring phase and both lap counts, so the capture never sees a moving ring whatever the latency of the logic's clock tree. At the falling clock edge the logic samples `sign` and `done`, and a `done` that has not risen by then marks the conversion as out of range. The count is `16 * laps + phase`; the logic removes the four phases that T0 adds and reads what lies below zero as zero, so the magnitude is `max(16 * laps + phase - 4, 0)`. A negative lap count, which only a missed counter edge can give, sets `over`. The code is `sign ? ~magnitude : magnitude` and appears at the next rising edge, so codes 0 and -1 lie either side of zero. `rst_n` clears the logic at once and is released through two flip-flops on `clk`.
 
 The [datasheet](doc/datasheet.md) is the user guide: operating conditions, ports and timing, power, the results of each view over the corners, and the main curves.
 
@@ -62,7 +62,7 @@ The project adds rows of its own where a budget or a repair needs watching.
 | Analog part's share of the whole IP's 1.2 mW, tt, full-scale sine | at most 0.84 mW | 0.871 mW, missed | | extracted `vcdu_pair`, schematic `gro_tdc` | `power` |
 | Logic's share of the whole IP's 1.2 mW, tt, full-scale sine | at most 0.36 mW | 0.350 mW | zero input 0.259, beyond reach 0.430 | routed logic, simulated activity, typical Liberty | `logic_flow` |
 
-The model's noise term is an estimate from `.noise` on each core's amplifier (schematic), 0.18 to 0.22 mV rms for the pair over the corners. The codes per corner are 54 at tt, 40 at ss_cold and ss_hot, 70 at ff_cold, 66 at ff_hot and 36 at ss_cold_cap_bcs. The residual zero offset ρ leaves codes 0 and -1 each `1 - ρ` steps wide, 0.92 to 1.10 steps over the corners. The whole IP draws 1.221 mW with the full-scale sine (analog part 0.871 mW on transistors, logic 0.350 mW), above the specification's 1.2 mW, and 1.061 mW with both inputs at zero (datasheet, "Power"). `ring_freeze` also prints the stops at which the two taps of a caught stage read alike at a capture time (2 to 9 of 20 in scratch runs), which the logic, reading one tap of each stage, decodes as phase k or k+1.
+The model's noise term is an estimate from `.noise` on each core's amplifier (schematic), 0.18 to 0.22 mV rms for the pair over the corners. The codes per corner are 54 at tt, 40 at ss_cold and ss_hot, 70 at ff_cold, 66 at ff_hot and 36 at ss_cold_cap_bcs. `tdc_zero` converts once from the circuit's operating point. In continuous conversion the ring's floating switch nodes keep charge from the previous conversion, so codes 0 and -1 are wider than `1 - ρ` steps and the ±0.25-step row fails. The whole IP draws 1.221 mW with the full-scale sine (analog part 0.871 mW on transistors, logic 0.350 mW), above the specification's 1.2 mW, and 1.061 mW with both inputs at zero (datasheet, "Power"). `ring_freeze` also prints the stops at which the two taps of a caught stage read alike at a capture time (2 to 9 of 20 in scratch runs), which the logic, reading one tap of each stage, decodes as phase k or k+1.
 
 `signoff run signoff/vcdu_pair.toml` judges the drawn pair alone: zero DRC errors, an LVS match with the schematic, and its ramp current within 0.27 % from 0 to 0.40 V at tt, ss_cold and ff_hot on the extracted netlist. It ends in `SIGNOFF PASS`, with its planted layout fault caught by LVS. The four planted faults of `signoff/ramtick.toml` are each caught: a Wilson gate wired to its drain by `time_gain`, narrow amplifier tails by `core_slope_flat`, the TDC's window closed from the replica stage by `enob` (3.65 bits at ss_cold in the CI run's fault check), and the decoder taking its laps from the counter at the wavefront by `logic_bench`.
 

@@ -52,7 +52,7 @@ Each rising edge of `clk` starts a conversion. Both cores start equal ramps on t
 
     code = sign ? -1 - magnitude : magnitude
 
-where `sign` is high when `vinp` lies below `vinn`. An ideal converter of LSB q therefore gives `code = floor(x / q + rho)` for an input x ≥ 0 and `-1 - floor(-x / q + rho)` below zero, where rho is the TDC's residual zero in steps (within ±0.1 step over the corners, see Results).
+where `sign` is high when `vinp` lies below `vinn`. An ideal converter of LSB q therefore gives `code = floor(x / q + rho)` for an input x ≥ 0 and `-1 - floor(-x / q + rho)` below zero, where rho is the TDC's residual zero in steps on one conversion from the operating point. In continuous conversion rho is more negative, so codes 0 and -1 are wider than one step.
 
 | Time after the rising edge | Event | Slow corners (ss, 1.08 V) | Fast corners (ff, 1.32 V) |
 |---|---|---|---|
@@ -72,7 +72,7 @@ The code of a conversion appears one clock period after its start, and holds for
 
 `over` is set and the code saturates to 127 or -128 when a core did not fire, when `done` had not risen by the falling edge (an input far beyond range), when the lap count is negative, or when the magnitude exceeds 127.
 
-`rst_n` clears the logic at once and is released through two flip-flops on `clk`. Hold it low for at least one clock period. After its release the second rising edge ends the reset, the third starts the first whole conversion, and its code appears at the fourth with `valid` high. `valid` stays low until then, so no conversion that never ran is marked valid.
+`rst_n` clears the logic at once and is released through two flip-flops on `clk`. Hold it low for at least one clock period. After its release the second rising edge ends the reset, the third starts the first whole conversion, and its code appears at the fourth with `valid` high. `valid` stays low until then, so no conversion that never ran is marked valid. After power-up the cores' bias settles from the 10 uA on `ibias`, and `valid` does not wait for it, so the first codes marked valid can be wrong. Hold `rst_n` low until `vdd` and `ibias` have settled.
 
 ## Power
 
@@ -165,6 +165,8 @@ The longer records on the model (`make model-records`), from the same run's para
 
 <!-- results end -->
 
+`tdc_zero` converts once from the circuit's operating point. In continuous conversion the ring's floating switch nodes keep charge from the previous conversion, so codes 0 and -1 are wider than `1 - rho` steps and the ±0.25-step row fails. The model takes its residual zero from that single conversion, so its DNL and INL at codes 0 and -1, in the records above, are smaller than the converter's in continuous conversion.
+
 The input-referred noise in the model is an estimate from `.noise` on each core's amplifier (schematic), biased at the ramp crossing, and enters the model as a seeded random term for each conversion. The time gain's spread against the 5.0 ps/mV nominal misses the ±15 % stretch row at the fast corners and at tt, so fix G by a start-up calibration where your loop needs it.
 
 ## Curves
@@ -185,7 +187,7 @@ Spectrum of the model's 1024 codes of a 49.71 MHz sine at -0.5 dBFS at ss_cold (
 
 ![Model DNL and INL](model_dnl_inl.png)
 
-DNL and INL of the model at ss_cold by code density over a slow ramp of 8192 conversions slightly beyond full scale (`make model-records` on the parameters of the CI run of commit 6f3e095). Codes 0 and -1 are 1 - rho steps wide.
+DNL and INL of the model at ss_cold by code density over a slow ramp of 8192 conversions slightly beyond full scale (`make model-records` on the parameters of the CI run of commit 6f3e095). Codes 0 and -1 carry the model's single-conversion residual zero, so they are narrower here than the converter's in continuous conversion (see Results).
 
 ![vcdu_pair layout](vcdu_pair_layout.png)
 
@@ -200,4 +202,4 @@ Layout of `vcdu_pair`, 133.3 by 35.7 um, drawn by `layout/vcdu_pair.py` (`make l
 
 ## Using the model
 
-`model/ramtick_model.sv` is the converter as a real-number SystemVerilog model: `ramtick_analog` (the cores and the ring) around the same `rtl/ramtick_logic.sv` that the circuit uses, with real inputs `vinp` and `vinn`. Each core fires when the time since the clock edge reaches its crossing delay at the present input, from a table against its own input and a linear term in the other input. The ring quantizes the time difference with the loaded stage and the residual zero of the order in which the cores fired, and a seeded Gaussian term adds the noise estimate. Load a parameter file with `dut.analog.load(path)` before the first clock edge. The model bench writes one at each corner (`model_parameters.txt` in the run folder of `model`), and `model/model_run_tb.sv` shows how to drive the model.
+`model/ramtick_model.sv` is the converter as a real-number SystemVerilog model: `ramtick_analog` (the cores and the ring) around the same `rtl/ramtick_logic.sv` that the circuit uses, with real inputs `vinp` and `vinn`. Each core fires when the time since the clock edge reaches its crossing delay at the present input, from a table against its own input and a linear term in the other input. The ring quantizes the time difference with the loaded stage and the residual zero of the order in which the cores fired, and a seeded Gaussian term adds the noise estimate. The model takes its residual zero from `tdc_zero`'s single conversion, so its DNL and INL at codes 0 and -1 are smaller than the converter's in continuous conversion. Load a parameter file with `dut.analog.load(path)` before the first clock edge. The model bench writes one at each corner (`model_parameters.txt` in the run folder of `model`), and `model/model_run_tb.sv` shows how to drive the model.

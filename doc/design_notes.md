@@ -109,6 +109,8 @@ The design keeps its minimum keeper, and the early read stays in `signoff/pendin
 
 **Bench counted a correct read as bad.** The stop count from the summed steps was not a whole number, so a correct phase k+1 was taken as a lap error. The count is rounded.
 
+**Residual zero set on a first conversion only.** `tdc_zero` converts once from the operating point, and the centring load was set there. The private window switch nodes of each ring stage and of the replica float while the window is closed and keep what the previous conversion left, beyond the rails, so in continuous conversion the first stages after the window opens start differently and the zero moves negative. Not fixed: the circuit is unchanged, and the datasheet and README claim the residual zero for a single conversion only.
+
 ## VCDU pair
 
 **Ramp current 34.6 uA instead of 41 uA, with 1.9 % droop at ss_cold.** The first 16/3 um mirror devices needed a 0.99 V source-gate voltage, which pushed the reference NMOS into triode. The mirror pair was widened, and is now 70/1.4 um (W/L 50), which stays saturated at ss and 1.08 V.
