@@ -72,26 +72,26 @@ The same rows at the crossings of the specification's ranges (ss at 1.32 V and 0
 
 ### Run time
 
-The CI run above, `.ci/run` on a clean clone on this machine of 8 cores with an empty HOME and no other job, took 74 minutes 56 seconds of wall time and 512 core-minutes of user and system time (`/usr/bin/time -v`). The sign-off's rows took 59 minutes of it, its planted faults 10 and the pair's configuration under a minute, and `make test`, the layout and the routed logic's build about 4 minutes. This is well above the 200 core-minutes that keep a machine of 2 cores within 120 minutes, and `signoff/pending` lists it. The run of commit b4b7c3c, before this change, took 20 minutes 17 seconds and 136 core-minutes on an idle machine. With eight runs at once, each ngspice run on this machine goes about three and a half times slower than alone (the ramp at tt took 2077 s of ngspice's analysis time here, against 581 s alone), so the core-minutes measured here overstate what a machine of 2 cores would spend.
+The CI run of commit f665b47, `.ci/run` on a clean clone (2026-12-22) on this machine of 8 cores with an empty HOME, took 39 minutes 58 seconds of wall time and 262 core-minutes of user and system time (`/usr/bin/time -v`). The sign-off's rows took 30 minutes of it, its planted faults 6 and the pair's configuration under a minute, and `make test`, the layout and the routed logic's build about 4 minutes. That commit changed only documents, and its run gave the same value for every row of the datasheet's results tables as the run of commit 6f3e095 that the tables above quote, which took 74 minutes 56 seconds and 512 core-minutes; the cause of the difference in time was not found. Both are above the 200 core-minutes that keep a machine of 2 cores within 120 minutes, and `signoff/pending` lists it. The whole-circuit ramp at tt took 1027 s of ngspice's analysis time in the run of f665b47, 2077 s in that of 6f3e095 and 581 s alone, so with eight runs at once each ngspice run goes slower than alone and the core-minutes measured here overstate what a machine of 2 cores would spend.
 
-Each bench's cost in the CI run above, as the wall time of its runs added up over its corners and samples while eight runs shared the machine:
+Each bench's cost in the CI run of f665b47, as the wall time of its runs added up over its corners and samples while eight runs shared the machine (from the start and end times of each run's log):
 
 | Bench | Runs | Minutes, added up | Longest run, minutes |
 |---|---|---|---|
-| `adc_ramp` | 6 | 204.0 | 34.7 |
-| `model` | 6 | 45.7 | 8.4 |
-| `vcdu_window` | 80 | 44.7 | 0.8 |
-| `ring_freeze` | 6 | 26.0 | 4.7 |
-| `beyond_range` | 4 | 23.4 | 8.4 |
-| `vcdu_offset` | 40 | 22.8 | 0.7 |
-| `over_range` | 3 | 21.9 | 7.9 |
-| `tdc_zero` | 6 | 20.8 | 3.9 |
-| `vcdu_gain` | 6 | 20.6 | 3.5 |
-| `power` | 1 | 13.2 | 13.2 |
-| `logic_flow` | 1 | 4.5 | 4.5 |
-| `ring_stage` | 4 | 3.9 | 1.0 |
-| `logic_bench` | 1 | 1.3 | 1.3 |
-| `wilson_loop`, `ramp_current` | 7 | 0.1 | 0.0 |
+| `adc_ramp` | 6 | 101.9 | 17.3 |
+| `vcdu_window` | 80 | 23.7 | 0.4 |
+| `model` | 6 | 23.1 | 4.3 |
+| `vcdu_offset` | 40 | 14.7 | 0.5 |
+| `vcdu_gain` | 6 | 11.4 | 2.0 |
+| `ring_freeze` | 6 | 11.4 | 2.1 |
+| `beyond_range` | 4 | 10.9 | 3.9 |
+| `over_range` | 3 | 9.2 | 3.3 |
+| `tdc_zero` | 6 | 8.7 | 1.6 |
+| `power` | 1 | 5.8 | 5.8 |
+| `logic_flow` | 1 | 2.5 | 2.5 |
+| `ring_stage` | 4 | 1.9 | 0.5 |
+| `logic_bench` | 1 | 0.8 | 0.8 |
+| `wilson_loop`, `ramp_current` | 7 | 0.0 | 0.0 |
 
 The whole-circuit ramp is the longest bench. Its cost is counted in ngspice's own figures (`rusage all` at the end of `benches/adc_ramp.sp`), so that it does not depend on the machine:
 
@@ -99,7 +99,7 @@ The whole-circuit ramp is the longest bench. Its cost is counted in ngspice's ow
 |---|---|---|---|---|
 | First build: schematic, Gear, `trtol` 1 (design notes, "Whole-circuit benches") | 102243 | 42577 | 464180 | 54 |
 | Release of commit 1be1af6: extracted `vcdu_pair`, trapezoidal rule, `xtrtol=7` | 47615 (-53.4 %) | 19181 | 259686 (-44.1 %) | 54 |
-| This release (CI run above) | 49821 (-51.3 %) | 21531 | 272206 (-41.4 %) | 54 |
+| This release (CI runs of 6f3e095 and f665b47) | 49821 (-51.3 %) | 21531 | 272206 (-41.4 %) | 54 |
 
 ## Operating conditions
 
